@@ -1,0 +1,193 @@
+Design review
+=============
+
+Every Gudrel stage is precharged and evaluated by a Muller pipeline controller and timed by completion
+detection, so most faults found in the plan lose, double or corrupt tokens rather than slow them down.
+Rows 1 to 14 are the findings of *Design review of the architecture*, and rows S1 to S4 are the cases of
+*Cases from a second review of the plan*. The design was changed for every one of them.
+
+Where a test or run does not exist yet, its row says so and gives the key of its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 1
+     - gu_edcvsl_xor2 sees spacer at PRE rising. Y_N then falls by itself (146 ps at typ, 226 ps at slow),
+       and A = B = 1 arriving 75 to 200 ps later leaves a wrong code. The plan had counted EDCVSL among the
+       monotonic gates.
+     - serious
+     - EDCVSL and EDCVSL-LCT are timed like TG-EDCVSL. A valid code must be present before the evaluate edge
+       (legal expression ``(A ^ A_N) & (B ^ B_N)``), Liberty carries setup and hold of both data edges to PRE
+       rising and no data arcs, and the controller raises PRE only on valid inputs.
+     - Sign-off logic and arcs of both cells at typ and slow, and a bench that sweeps data arrival after PRE
+       rising and must flag every arrival inside the setup. Not built yet: the cells
+       (``gudrel:cell:gu_edcvsl_xor2``, ``gudrel:cell:gu_edcvsl_lct_xor2``), the arcs (``gudrel:arcs``) and
+       the sweep (``gudrel:spec:setup_sweep``).
+   * - 2
+     - A Dy-DCVSL rail held by one feedback device drifts during a stall at slow, 125 C. With PMOS only, the
+       low rail passes 10% of VDD after 4.5 us. With NMOS only, the both-high state drops below 90% after
+       33 us. The token is lost.
+     - serious
+     - Each rail of every dynamic gate has a weak feedback inverter pair (staticizer). It must lose to the tree
+       at slow and to the precharge PMOS at fast.
+     - The staticizers are drawn on both rails of gu_dcvsl_xor2 and are in its CDL, so lvs compares them. The
+       fault that cuts the keeper node of gu_dcvsl_xor2 must fail lvs. Schematic contention runs are in the
+       sizing note. Not built yet: the retention row (100 us stall in every pipeline state, 125 C at every
+       corner) as ``gudrel:spec:retention`` and the extracted contention row as ``gudrel:spec:contention``.
+   * - 3
+     - With gu_ac2p_x1 driving PRE (P on input valid, A on next stage empty), the next stage takes token T and
+       precharges while the source still holds T, and the stage evaluates T a second time. The window is
+       about 1 ns, so a source that holds its code for 2 ns doubles every token.
+     - serious
+     - PRE_i is the gu_c2_x1 of delayed valid_i and not DONE_i+1 (a Muller pipeline). gu_ac2p_x1 is used only
+       for the rising-only matched delay.
+     - Icarus and ngspice block simulations with the source's return-to-zero delay swept from 0.1 to 10 ns,
+       where the tokens out must equal the tokens in, value for value. Not built yet:
+       ``gudrel:block:icarus_tokens``, ``gudrel:block:ngspice_tokens``.
+   * - 4
+     - Every stage sees its inputs go back to spacer while PRE is still high. In a TG block, A = A_N = 0 turns
+       on both TG PMOS and joins B to B_N, so current flows between the upstream inverters. A Verilog model
+       written as Y = !(PRE & f) returns to spacer early, and Icarus loses tokens that the silicon keeps.
+     - serious
+     - The plan states this sequence. After its outputs separate, a dynamic gate holds its result through the
+       cross-coupled NMOS and the staticizers, no TG block may form a supply path in that input state, and the
+       Verilog models hold their outputs as UDPs.
+     - gu_c2_x1 and gu_dcvsl_xor2 have UDP models that hold their outputs. Not built yet: the stall bench
+       rows (``gudrel:spec:retention``, ``gudrel:spec:stall_current``) and the Icarus token check with a
+       fault that makes one gate's model combinational (``gudrel:block:icarus_tokens``,
+       ``gudrel:fault:combinational_model``).
+   * - 5
+     - Timing-driven global placement calls remove_buffers. On a chain of inv, buf_1, buf_1, dlygate4sd3_1 and
+       inv it removed three buffers. The matched delay is gone from the routed block, and the routed check
+       does not notice because GDS and database agree.
+     - serious
+     - Every instance and net is set dont_touch before global placement, ports are not buffered, and the
+       repair steps are skipped.
+     - A project check compares the routed netlist with the hand netlist instance by instance (fill aside),
+       and a fault that drops dont_touch must fail it. Not built yet: ``gudrel:routed``,
+       ``gudrel:block:netlist_compare``, ``gudrel:fault:dont_touch``.
+   * - 6
+     - At power-up every C-element is in its hold state, so PRE comes up at random. An EDCVSL stage emits a
+       phantom token, a TG stage evaluates with F and F_N both near 1 V, and the UDPs in Icarus stay at x.
+     - serious
+     - A RESET_N port clears every C-element through kit AND gates on its inputs, so every PRE and DONE starts
+       low. The models start from the same cleared state as the silicon.
+     - Icarus and ngspice block simulations that start with each C-element at 1 and at x, then reset, and
+       must then give exactly the tokens sent. Not built yet: ``gudrel:block:icarus_tokens``,
+       ``gudrel:block:ngspice_tokens``.
+   * - 7
+     - The template script as first planned fails on the installed kit. The lower NWell edge is at 1.75 um
+       in 72 of 84 cells and between 1.595 and 1.74 um in the other 12, pSD varies in the same way, and the
+       VSS rail polygon is merged with other Metal1.
+     - serious
+     - Edges are measured at the cell sides over a named reference set of the cells that the block abuts.
+       The rail is taken from a strip at the cell edge, and the spread over all kit cells is recorded.
+     - Unit tests of ``tools/measure_template.py``. It must pass on the installed kit, fail on a copy with one
+       reference cell's side edge moved, and fail when the GDS is missing.
+   * - 8
+     - Characterisation as first planned needs about 17,000 constraint runs and 1,800 delay runs per corner,
+       roughly 190 min on two cores against a 15 min slot.
+     - serious
+     - One transient per input vector and grid point gives every arc of both rails. Constraints use a 3 by 3
+       grid with seeded bisection, and the budget is re-based on measured costs.
+     - ``make lib`` prints its run count and wall time, and CI prints the time of each step. Not built yet:
+       ``gudrel:char:runner``, and the Liberty files under ``gudrel:liberty``.
+   * - 9
+     - A setup trial judged by the steady rail staying above 90% of VDD never passes at light load. With data
+       settled 700 ps early, charge sharing alone dips that rail by 13.7% at 1 fF and 10.5% at 3 fF (typ).
+     - serious
+     - A trial is judged against a run with a long setup. The glitch at a kit inverter on the steady rail
+       must be within 5% of VDD of that run, and the delay may grow by at most 10%. The constraint load is
+       stated in the Liberty header, and charge sharing is bounded by a spec row of its own.
+     - A characteriser unit test in which the reference run passes at every grid point and a case just past
+       the limit fails, and the charge-sharing row. Not built yet: ``gudrel:char:runner``,
+       ``gudrel:spec:charge_sharing``.
+   * - 10
+     - An ngspice ``meas`` whose crossing falls outside its window prints "failed", ngspice exits 0, and the
+       vector keeps its previous value. The slowest slew with the largest load at slow hits this, as does
+       every failing bisection probe.
+     - moderate
+     - Each point writes its own record with a status. The runner fails on a missing or non-numeric record or
+       a failed measurement, and bisection counts a missing delay as a fail.
+     - A unit case whose window is too short for one point must make ``make lib`` fail. Not built yet:
+       ``gudrel:char:runner``.
+   * - 11
+     - ngspice keeps every transient plot in memory, 1.45 MB per run and about 8.7 GB for one XOR3
+       constraint group in a single process.
+     - moderate
+     - Each plot is destroyed once it has been measured, and the runner prints the resident memory of its
+       largest worker.
+     - CI prints that figure and holds it under a stated limit. Not built yet: ``gudrel:char:runner``.
+   * - 12
+     - The installed flow's track script lays Metal2 at a 0.42 um pitch instead of the technology LEF's
+       0.48 um, so a pin one track wide lands on a track at only one placement in seven.
+     - moderate
+     - The block has its own track file with vertical Metal2 at 0.48 um from the row origin, and each pin's
+       Metal1 covers an on-track Via1 landing.
+     - Detailed routing of the block with every cell must report no pin-access failure. Not built yet:
+       ``gudrel:routed``.
+   * - 13
+     - If the next stage takes its true rail from the inverter on Y, it reads gu_tgedcvsl_and2 with A = B = 1
+       as false, because Y_N is the rail that falls when the function is true. The handshakes still
+       complete, so only a value check shows the error.
+     - moderate
+     - The plan and the datasheets state that the true rail is the inverter on Y_N.
+     - The block simulations compare every output token with an independent reference model, and a patch
+       that uncrosses one rail pair must fail them. Not built yet: ``gudrel:block:icarus_tokens``,
+       ``gudrel:fault:uncrossed_pair``, and the cell as ``gudrel:cell:gu_tgedcvsl_and2``.
+   * - 14
+     - The worst leakage corner was missing. At fast, 1.32 V and 125 C, off-state leakage is about 40 times
+       that at slow, 125 C (NMOS 7.1 against 0.18 nA/um).
+     - moderate
+     - The fast corner also carries 125 C runs of the leakage and retention rows.
+     - The retention row and the leakage table at fast, 125 C. Not built yet: ``gudrel:spec:retention``,
+       ``gudrel:spec:leakage``.
+   * - S1
+     - The corner set has no skewed MOS corner. The staticizer PMOS fights a four-high NMOS stack in
+       gu_dcvsl_xor2 and is strongest against it at slow NMOS with fast PMOS, while the precharge PMOS against
+       the staticizer NMOS is worst at slow PMOS with fast NMOS. A staticizer that passes at typ, slow and
+       fast can then hold a rail high on a skewed die, and the pipeline deadlocks. The C-element keepers had
+       no contention row.
+     - serious
+     - The contention, EDCVSL race and charge-sharing rows are also run at the two skewed MOS corners (sf and
+       fs), and the C-element cells get contention rows of their own.
+     - Schematic runs in the sizing note; extracted contention row pending (``gudrel:spec:contention``). The
+       skewed-corner race and charge-sharing rows are pending as ``gudrel:spec:edcvsl_race`` and
+       ``gudrel:spec:charge_sharing``.
+
+       .. result of the skewed-corner runs: see doc/sizing.md
+   * - S2
+     - DONE_i+1 can be read as the detector on stage i+1's inputs, which are stage i's own outputs. Stage 4
+       then precharges once its inputs are spacer and its outputs valid, and with the sink busy for 10 ns its
+       token is lost. Block runs with a fast sink and only the return-to-zero delay swept do not show this.
+     - serious
+     - Stage i is released into precharge only after stage i+1 has taken the token. The acknowledge into
+       the controller of stage i is therefore completion of stage i+1's outputs, and the last stage uses the
+       sink's acknowledge.
+     - Block simulations with the sink stalled for random times. Not built yet:
+       ``gudrel:block:icarus_tokens``.
+   * - S3
+     - In gu_tgedcvsl_xor2 with A at spacer and B valid, both TG PMOS conduct and short B to B_N. The stall
+       bench only stalls after both pairs are spacer and never plays B arriving long before A. With ideal
+       sources the short does not show in the cell's VDD current, while in a block it flows through the
+       driving inverters for the whole stall.
+     - serious
+     - The stall bench stalls in every partly valid input state, in both pair orders, with PRE low and with
+       PRE high. The inputs are driven by kit inverters, and their supply current counts in the
+       stall-current row.
+     - Not built yet: ``gudrel:spec:stall_current``, and the cell as ``gudrel:cell:gu_tgedcvsl_xor2``.
+   * - S4
+     - No bench drives gu_mutex_x1 into metastability. If the filter PMOS sources were tied to VDD in both
+       CDL and layout, the filter would become two plain inverters. Separated requests would still be granted
+       correctly and every check would pass, yet both grants could rise while the latch is balanced.
+     - serious
+     - A mutex bench bisects the request separation to the balance point. With the grants loaded by kit
+       gates, both must stay below the logic threshold until the latch resolves.
+     - Not built yet: ``gudrel:spec:mutex_metastability``. The mutex is not drawn yet
+       (``gudrel:cell:gu_mutex_x1``).

@@ -1,0 +1,67 @@
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from gudrel import cdl
+from gudrel.primitives import Drawer, LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def known_cells():
+    from gudrel.cells import DRAW
+    return DRAW
+
+
+def sizes_from_schematic(cell, devices):
+    schematic = cdl.read(cell)
+    return {name: (schematic.device(name).w, schematic.device(name).l) for name in devices}
+
+
+def build_cell(cell, out_dir):
+    cells = known_cells()
+    if cell not in cells:
+        raise LayoutError(f"unknown cell {cell}; known cells are {', '.join(sorted(cells))}")
+    from gudrel.cells import PCELLS
+    sizes = sizes_from_schematic(cell, PCELLS[cell].devices)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    cells[cell](Drawer(top), sizes)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / f"{cell}.gds"
+    handle, partial = tempfile.mkstemp(suffix=".gds", dir=out_dir)
+    os.close(handle)
+    try:
+        layout.write(partial)
+        os.replace(partial, target)
+    finally:
+        if os.path.exists(partial):
+            os.remove(partial)
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gudrel.build")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args(argv)
+    names = args.cells or sorted(known_cells())
+    try:
+        for name in names:
+            if name not in known_cells():
+                raise LayoutError(f"unknown cell {name}; known cells are {', '.join(sorted(known_cells()))}")
+        for name in names:
+            print(f"build: {build_cell(name, Path(args.out))}")
+    except (LayoutError, cdl.CdlError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,93 @@
+from gudrel import template
+from gudrel.cells.base import CellPCell, rail_strap, sites_for, track, vertical_pin
+from gudrel.primitives import EDGE_ACTIV, Column, Device, Matrix, Node, frame, snap
+from gudrel.rules import RULES
+
+NAME = "gu_c2_x1"
+DEVICES = ("MP1", "MP2", "MN1", "MN2", "MPO", "MNO", "MPK", "MNK")
+
+# CHANNEL TRACKS
+LOW = 1.40                  # qn to the output inverter gate
+MIDDLE = 1.72               # input poly contacts
+HIGH = 2.06                 # Q back to the keeper gate
+
+
+def columns(sizes):
+    def device(name, gate):
+        w, l = sizes[name]
+        return Device(name, w, l, gate)
+
+    return [
+        Column("diffusion", nmos=Node("VSS"), pmos=Node("VDD")),
+        Column("gate", nmos=device("MN1", "A"), pmos=device("MP1", "A")),
+        Column("diffusion", nmos=Node("n2", contact=False), pmos=Node("n1", contact=False), width=0.35),
+        Column("gate", nmos=device("MN2", "B"), pmos=device("MP2", "B")),
+        Column("diffusion", nmos=Node("qn"), pmos=Node("qn"), pad=0.12),
+        Column("gate", nmos=device("MNK", "Q"), pmos=device("MPK", "Q")),
+        Column("diffusion", nmos=Node("VSS"), pmos=Node("VDD")),
+        Column("gate", nmos=device("MNO", "qn"), pmos=device("MPO", "qn")),
+        Column("diffusion", nmos=Node("Q"), pmos=Node("Q"), pad=0.16),
+    ]
+
+
+def draw(drawer, sizes):
+    cols = columns(sizes)
+    matrix = Matrix(cols)
+    width = matrix.place(EDGE_ACTIV)
+    sites, cell_width = sites_for(width + EDGE_ACTIV)
+    frame(drawer, cell_width)
+    geometry = matrix.draw(drawer)
+    contacts = geometry["contacts"]
+    gates = geometry["gates"]
+
+    # SUPPLIES
+    for row, x, bottom, top in contacts["VSS"]:
+        rail_strap(drawer, x, top - 0.08, "VSS")
+    for row, x, bottom, top in contacts["VDD"]:
+        rail_strap(drawer, x, bottom + 0.08, "VDD")
+
+    # INPUTS
+    for name_n, name_p, pin in (("MN1", "MP1", "A"), ("MN2", "MP2", "B")):
+        x = snap((gates[name_n][0] + gates[name_n][1]) / 2)
+        drawer.box(layers_poly(), gates[name_n][0], gates[name_n][3], gates[name_n][1], gates[name_p][2])
+        drawer.poly_contact(x, MIDDLE)
+        vertical_pin(drawer, pin, x, MIDDLE - 0.25, MIDDLE + 0.25)
+
+    # INTERNAL NODE QN
+    x_qn = [x for row, x, bottom, top in contacts["qn"]][0]
+    n_top = max(top for row, x, bottom, top in contacts["qn"] if row == "n")
+    p_bottom = min(bottom for row, x, bottom, top in contacts["qn"] if row == "p")
+    drawer.metal1([(x_qn, n_top - 0.08), (x_qn, p_bottom + 0.08)])
+    x_out_gate = poly_column(drawer, gates, "MNO", "MPO")
+    drawer.poly_contact(x_out_gate, LOW, metal="vertical")
+    drawer.metal1([(x_qn, LOW), (x_out_gate, LOW)])
+
+    # OUTPUT Q AND KEEPER GATE
+    x_q = [x for row, x, bottom, top in contacts["Q"]][0]
+    n_top = max(top for row, x, bottom, top in contacts["Q"] if row == "n")
+    p_bottom = min(bottom for row, x, bottom, top in contacts["Q"] if row == "p")
+    drawer.metal1([(x_q, n_top - 0.08), (x_q, p_bottom + 0.08)])
+    x_keeper = poly_column(drawer, gates, "MNK", "MPK")
+    drawer.poly_contact(x_keeper, HIGH, metal="horizontal")
+    drawer.metal1([(x_keeper, HIGH), (x_q, HIGH)])
+    vertical_pin(drawer, "Q", x_q, 0.55, LOW - 0.32)
+    return cell_width
+
+
+def layers_poly():
+    from gudrel import layers
+    return layers.GATPOLY
+
+
+def poly_column(drawer, gates, name_n, name_p):
+    n, p = gates[name_n], gates[name_p]
+    drawer.box(layers_poly(), n[0], n[3], n[1], p[2])
+    return snap((n[0] + n[1]) / 2)
+
+
+class GuC2X1(CellPCell):
+    cell_name = NAME
+    devices = DEVICES
+
+    def draw(self, drawer, sizes):
+        draw(drawer, sizes)

@@ -1,0 +1,26 @@
+# Provisional values, to be replaced by the output of tools/measure_template.py.
+CELL_HEIGHT = 3.78
+SITE_WIDTH = 0.48
+
+RAIL_WIDTH = 0.44
+VSS_RAIL_Y = (-0.22, 0.22)
+VDD_RAIL_Y = (3.56, 4.00)
+
+PTAP_ACTIV_Y = (-0.15, 0.15)
+NTAP_ACTIV_Y = (3.63, 3.93)
+TAP_CONT_SIZE = 0.16
+TAP_CONT_PITCH = 0.48
+TAP_CONT_X0 = 0.16
+PTAP_CONT_Y = (-0.08, 0.08)
+NTAP_CONT_Y = (3.70, 3.86)
+
+NWELL_Y = (1.75, 4.17)
+NWELL_SIDE_OVERHANG = 0.24
+PSD_PMOS_Y = (1.76, 3.60)
+PSD_PTAP_Y = (-0.18, 0.18)
+PSD_SIDE_OVERHANG = 0.07
+
+M1_TRACK_PITCH = 0.42
+M1_TRACK_OFFSET = 0.0
+M2_TRACK_PITCH = 0.48
+M2_TRACK_OFFSET = 0.0

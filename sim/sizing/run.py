@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossing, read_waves, value_at, window_max, window_min  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent.parent
+BUILD = REPO / "build" / "sizing"
+NS = 1e-9
+RAMP = 50e-12
+
+# CORNERS
+# name, model library, supply, temperature
+CORNERS = [
+    ("typ", "mos_tt", 1.20, 25),
+    ("slow", "mos_ss", 1.08, 125),
+    ("fast", "mos_ff", 1.32, -40),
+] + [
+    (f"{skew}", f"mos_{skew}", vdd, temp)
+    for skew in ("sf", "fs") for vdd in (1.08, 1.32) for temp in (-40, 125)
+]
+HOLD_CORNERS = [
+    ("typ", "mos_tt", 1.20, 125),
+    ("slow", "mos_ss", 1.08, 125),
+    ("fast", "mos_ff", 1.32, 125),
+    ("sf", "mos_sf", 1.08, 125),
+    ("sf", "mos_sf", 1.32, 125),
+    ("fs", "mos_fs", 1.08, 125),
+    ("fs", "mos_fs", 1.32, 125),
+]
+
+# Rail load beside the kit inverter, whose input takes 4.5 fC per edge at 1.2 V (3.75 fF)
+DCVSL_LOADS = {"light": "1f", "wire": "5f", "fo4": "8f"}
+C2_LOADS = {"light": "2f", "fo4": "12f"}
+
+LIMITS = {"low": 0.10, "high": 0.90, "glitch": 0.10, "pushout": 0.30}
+
+# DEVICE RULES
+# Single finger, one diffusion row, 5 nm grid
+WIDTH_RANGE = {"sg13_lv_pmos": (0.15, 1.0), "sg13_lv_nmos": (0.15, 0.74)}
+LENGTH_RANGE = (0.13, 1.0)
+
+
+class RunError(Exception):
+    pass
+
+
+# CDL TO SPICE
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u|n)?", text)
+    if not match:
+        raise RunError(f"cannot read size {text!r}")
+    value = float(match.group(1))
+    return value * 1e-3 if match.group(2) == "n" else value
+
+
+def read_cdl(cell):
+    path = REPO / "cells" / cell / f"{cell}.cdl"
+    if not path.is_file():
+        raise RunError(f"no CDL for {cell}")
+    devices, header = [], None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].upper() == ".SUBCKT":
+            header = words
+        elif words[0].upper() == ".ENDS":
+            break
+        elif words[0].upper().startswith("M"):
+            if len(words) < 6 or words[5] not in WIDTH_RANGE:
+                raise RunError(f"{path.name}:{number}: cannot read device line")
+            params = dict(word.split("=", 1) for word in words[6:])
+            if "w" not in params or "l" not in params or params.get("ng", "1") != "1":
+                raise RunError(f"{path.name}:{number}: need w, l and ng=1")
+            width, length = microns(params["w"]), microns(params["l"])
+            low, high = WIDTH_RANGE[words[5]]
+            for value, (least, most), what in ((width, (low, high), "w"), (length, LENGTH_RANGE, "l")):
+                if not least - 1e-9 <= value <= most + 1e-9:
+                    raise RunError(f"{path.name}:{number}: {what}={value}u outside {least} to {most}")
+                if abs(value * 200 - round(value * 200)) > 1e-6:
+                    raise RunError(f"{path.name}:{number}: {what}={value}u off the 5 nm grid")
+            devices.append({"name": words[0], "nets": words[1:5], "model": words[5],
+                            "w": width, "l": length})
+        else:
+            raise RunError(f"{path.name}:{number}: unexpected line")
+    if header is None or header[1] != cell or not devices:
+        raise RunError(f"{path.name}: no subcircuit {cell}")
+    return header, devices
+
+
+def spice_netlist(cell, variant):
+    """Subcircuit for ngspice; variant 'bare' disconnects the staticizer or keeper."""
+    header, devices = read_cdl(cell)
+    lines = [" ".join(header)]
+    for device in devices:
+        drain, gate, source, bulk = device["nets"]
+        if variant == "bare":
+            # Rewire rather than delete, so mismatch draws stay on the same devices
+            feedback = re.fullmatch(r"MW[PN](\d)|M[PN]K()", device["name"])
+            sense = re.fullmatch(r"MS[PN]\d", device["name"])
+            if feedback:
+                drain = f"open{feedback.group(1) or ''}"
+            elif sense:
+                gate = "VSS"
+        lines.append(f"X{device['name'][1:]} {drain} {gate} {source} {bulk} {device['model']} "
+                     f"w={device['w']:.3f}u l={device['l']:.3f}u ng=1 m=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# STIMULUS
+
+def pwl(name, node, edges, vdd, start=0.0):
+    """Ramp source from a list of (time, level) edges, level 0 or 1."""
+    points = [(0.0, start)]
+    level = start
+    for moment, target in sorted(edges):
+        if target == level:
+            continue
+        points += [(moment, level), (moment + RAMP, target)]
+        level = target
+    text = " ".join(f"{moment * 1e9:.4f}n {value * vdd:.3f}" for moment, value in points)
+    return f"V{name} {node} 0 PWL({text})"
+
+
+# Each cycle is 5 ns: data at 0.3 ns (early) or 1.3 ns (late), PRE up at 1 ns,
+# A pair to spacer at 2.5 ns, B pair at 2.8 ns, PRE down at 3.5 ns
+DCVSL_CYCLES = [
+    ((0, 0), "early"), ((0, 1), "early"), ((1, 0), "early"), ((1, 1), "early"),
+    ((1, 0), "late"), ((0, 0), "late"), (None, "spacer"),
+]
+CYCLE = 5 * NS
+
+
+def dcvsl_stimulus(vdd):
+    edges = {rail: [] for rail in ("pre", "a", "a_n", "b", "b_n")}
+    for index, (code, kind) in enumerate(DCVSL_CYCLES):
+        start = index * CYCLE
+        edges["pre"] += [(start + 1.0 * NS, 1), (start + 3.5 * NS, 0)]
+        if code is None:
+            continue
+        arrive = start + (0.3 if kind == "early" else 1.3) * NS
+        a_rail = "a" if code[0] else "a_n"
+        b_rail = "b" if code[1] else "b_n"
+        edges[a_rail] += [(arrive, 1), (start + 2.5 * NS, 0)]
+        edges[b_rail] += [(arrive, 1), (start + 2.8 * NS, 0)]
+    lines = [pwl(rail.upper(), rail, edges[rail], vdd) for rail in edges]
+    return "\n".join(lines), len(DCVSL_CYCLES) * CYCLE
+
+
+# C-element orders: (first input, last input) rising, then falling, 1 ns apart
+C2_ORDERS = [("a", "b"), ("b", "a"), ("both", "both")]
+C2_STEP = 1 * NS
+
+
+def c2_stimulus(vdd):
+    edges = {"a": [], "b": []}
+    for index, (first, last) in enumerate(C2_ORDERS):
+        start = index * 4 * C2_STEP
+        for offset, level in ((0.5, 1), (2.5, 0)):
+            if first == "both":
+                edges["a"].append((start + (offset + 1) * C2_STEP, level))
+                edges["b"].append((start + (offset + 1) * C2_STEP, level))
+            else:
+                edges[first].append((start + offset * C2_STEP, level))
+                edges[last].append((start + (offset + 1) * C2_STEP, level))
+    lines = [pwl(pin.upper(), pin, edges[pin], vdd) for pin in edges]
+    return "\n".join(lines), len(C2_ORDERS) * 4 * C2_STEP + 0.5 * NS
+
+
+# MEASUREMENT
+
+def measure_dcvsl_eval(waves, vdd):
+    time, half = waves["time"], vdd / 2
+    inverter = {"v(y)": "v(yb)", "v(y_n)": "v(ynb)"}
+    cycles, failures = [], []
+    for index, (code, kind) in enumerate(DCVSL_CYCLES):
+        start = index * CYCLE
+        result = {"code": "spacer" if code is None else f"{code[0]}{code[1]}", "kind": kind}
+        pre_rise = crossing(time, waves["v(pre)"], half, "rise", start + 0.9 * NS)
+        pre_fall = crossing(time, waves["v(pre)"], half, "fall", start + 3.4 * NS)
+        if code is None:
+            for rail in ("v(y)", "v(y_n)"):
+                lowest = window_min(time, waves[rail], start + 1.0 * NS, start + 3.5 * NS) / vdd
+                result[f"min_{rail[2:-1]}"] = lowest
+                result[f"glitch_{rail[2:-1]}"] = window_max(
+                    time, waves[inverter[rail]], start + 1.0 * NS, start + 3.5 * NS) / vdd
+                if lowest < LIMITS["high"]:
+                    failures.append(f"cycle {index} spacer: {rail} fell to {lowest:.2f} VDD")
+            cycles.append(result)
+            continue
+
+        falls = "v(y_n)" if code[0] ^ code[1] else "v(y)"
+        stays = "v(y)" if falls == "v(y_n)" else "v(y_n)"
+        result["falls"] = falls[2:-1]
+        if kind == "early":
+            reference = pre_rise
+        else:
+            reference = max(crossing(time, waves[rail], half, "rise", start + 1.2 * NS)
+                            for rail in (("v(a)" if code[0] else "v(a_n)"), ("v(b)" if code[1] else "v(b_n)")))
+        result["delay"] = crossing(time, waves[falls], half, "fall", reference) - reference
+        # Evaluation fails unless the rail passes 10% of VDD before the inputs leave
+        result["to_low"] = crossing(time, waves[falls], LIMITS["low"] * vdd, "fall", reference,
+                                    start + 2.5 * NS) - reference
+        result["dip"] = 1 - window_min(time, waves[stays], start + 1.0 * NS, start + 2.5 * NS) / vdd
+        result["glitch"] = window_max(time, waves[inverter[stays]], start + 1.0 * NS, start + 2.5 * NS) / vdd
+        result["hold_low"] = window_max(time, waves[falls], start + 2.5 * NS, start + 3.5 * NS) / vdd
+        result["hold_high"] = window_min(time, waves[stays], start + 2.5 * NS, start + 3.5 * NS) / vdd
+        result["precharge"] = crossing(time, waves[falls], half, "rise", pre_fall) - pre_fall
+        result["end_low"] = min(value_at(time, waves[rail], start + 4.95 * NS)
+                                for rail in ("v(y)", "v(y_n)")) / vdd
+        name = f"cycle {index} {result['code']} {kind}"
+        if result["hold_low"] > LIMITS["low"]:
+            failures.append(f"{name}: {falls} not held low ({result['hold_low']:.2f} VDD)")
+        if result["hold_high"] < LIMITS["high"]:
+            failures.append(f"{name}: {stays} not held high ({result['hold_high']:.2f} VDD)")
+        if result["end_low"] < LIMITS["high"]:
+            failures.append(f"{name}: precharge left a rail at {result['end_low']:.2f} VDD")
+        cycles.append(result)
+    return {"cycles": cycles, "failures": failures}
+
+
+def measure_dcvsl_hold(waves, vdd, tstop):
+    time = waves["time"]
+    start = 5 * NS
+    states, failures = [], []
+    for code in ("00", "01", "10", "11", "sp"):
+        for rail, inverter in (("y", "yb"), ("yn", "ynb")):
+            node = f"v(c{code}{rail})"
+            if code == "sp":
+                level = 1
+            else:
+                level = 0 if (rail == "yn") == (code[0] != code[1]) else 1
+            for name, high in ((node, level), (f"v(c{code}{inverter})", 1 - level)):
+                worst_value = (window_min if high else window_max)(time, waves[name], start, tstop) / vdd
+                states.append({"node": name[2:-1], "level": high, "worst": worst_value,
+                               "end": value_at(time, waves[name], tstop) / vdd})
+                if (high and worst_value < LIMITS["high"]) or (not high and worst_value > LIMITS["low"]):
+                    failures.append(f"{name} {'high' if high else 'low'} reached {worst_value:.3f} VDD")
+    return {"states": states, "failures": failures}
+
+
+def measure_c2_eval(waves, vdd):
+    time, half = waves["time"], vdd / 2
+    edges, failures = [], []
+    for index, (first, last) in enumerate(C2_ORDERS):
+        start = index * 4 * C2_STEP
+        for offset, edge, before in ((1.5, "rise", 0), (3.5, "fall", 1)):
+            name = f"{last} last {edge}"
+            # Output must not move on the first input
+            if first != "both":
+                window_start, window_stop = start + (offset - 1) * C2_STEP, start + offset * C2_STEP
+                moved = (window_max if before == 0 else window_min)(
+                    time, waves["v(q)"], window_start, window_stop) / vdd
+                if (before == 0 and moved > LIMITS["low"]) or (before == 1 and moved < LIMITS["high"]):
+                    failures.append(f"{name}: Q moved to {moved:.2f} VDD on the first input")
+            pins = ("a", "b") if last == "both" else (last,)
+            trigger = max(crossing(time, waves[f"v({pin})"], half, edge, start + (offset - 0.1) * C2_STEP,
+                                   start + (offset + 0.2) * C2_STEP) for pin in pins)
+            delay = crossing(time, waves["v(q)"], half, edge, trigger) - trigger
+            settled = value_at(time, waves["v(q)"], start + (offset + 0.9) * C2_STEP) / vdd
+            if (edge == "rise" and settled < LIMITS["high"]) or (edge == "fall" and settled > LIMITS["low"]):
+                failures.append(f"{name}: Q settled at {settled:.2f} VDD")
+            edges.append({"order": name, "delay": delay, "settled": settled})
+    return {"edges": edges, "failures": failures}
+
+
+def measure_c2_hold(waves, vdd, tstop):
+    time = waves["time"]
+    start = 3 * NS
+    states, failures = [], []
+    for node, high in (("q1a", 1), ("q1b", 1), ("q0a", 0), ("q0b", 0)):
+        for name, level in ((f"v({node})", high), (f"v(x{node}.qn)", 1 - high)):
+            worst_value = (window_min if level else window_max)(time, waves[name], start, tstop) / vdd
+            states.append({"node": name[2:-1], "level": level, "worst": worst_value,
+                           "end": value_at(time, waves[name], tstop) / vdd})
+            if (level and worst_value < LIMITS["high"]) or (not level and worst_value > LIMITS["low"]):
+                failures.append(f"{name} {'high' if level else 'low'} reached {worst_value:.3f} VDD")
+    return {"states": states, "failures": failures}
+
+
+# RUNS
+
+DECKS = {
+    "dcvsl_eval": ("gu_dcvsl_xor2", DCVSL_LOADS),
+    "dcvsl_hold": ("gu_dcvsl_xor2", DCVSL_LOADS),
+    "c2_eval": ("gu_c2_x1", C2_LOADS),
+    "c2_hold": ("gu_c2_x1", C2_LOADS),
+}
+HOLD_TIME = 100e-6
+
+
+def run_name(run):
+    corner = f"{run['corner']}-{run['vdd']:.2f}V-{run['temp']}C"
+    seed = f"-seed{run['seed']}" if run["seed"] else ""
+    return f"{run['deck']}-{corner}-{run['load']}-{run['variant']}{seed}"
+
+
+def check_log(log):
+    problems = []
+    for line in log.splitlines():
+        lowered = line.lower()
+        if ("error" in lowered or "failed" in lowered or "abort" in lowered
+                or "timestep too small" in lowered or "singular" in lowered):
+            problems.append(line.strip())
+    return problems
+
+
+def execute(run):
+    name = run_name(run)
+    folder = BUILD / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cell, loads = DECKS[run["deck"]]
+    vdd = run["vdd"]
+    record = dict(run, run=name)
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise RunError("PDK_ROOT is not set")
+        spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise RunError("kit .spiceinit not found")
+        # Seed and thread count go in .spiceinit because the models draw mismatch while parsing
+        (folder / ".spiceinit").write_text(
+            spiceinit.read_text() + f"\nset num_threads=1\nset rndseed={run['seed'] or 1}\n")
+        (folder / "cell.spice").write_text(spice_netlist(cell, run["variant"]))
+
+        deck = (HERE / f"{run['deck']}.cir").read_text()
+        library = run["lib"] + ("_mismatch" if run["seed"] else "")
+        if run["deck"].endswith("_hold"):
+            tstop = HOLD_TIME
+            stimulus = ""
+        elif run["deck"] == "dcvsl_eval":
+            stimulus, tstop = dcvsl_stimulus(vdd)
+        else:
+            stimulus, tstop = c2_stimulus(vdd)
+        values = {"LIB": library, "TEMP": str(run["temp"]), "VDD": f"{vdd:.3f}",
+                  "HALF": f"{vdd / 2:.4f}", "STIMULUS": stimulus, "TSTOP": f"{tstop * 1e9:.3f}n",
+                  "TMAX": "20n", "CRAIL": loads[run["load"]], "CLOAD": loads[run["load"]]}
+        for key, value in values.items():
+            deck = deck.replace(f"@{key}@", value)
+        if "@" in deck:
+            raise RunError(f"unfilled placeholder in {run['deck']}.cir")
+        (folder / "deck.cir").write_text(deck)
+
+        began = time.monotonic()
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
+                                     capture_output=True, text=True, timeout=1200)
+        except FileNotFoundError:
+            raise RunError("ngspice not found") from None
+        record["seconds"] = round(time.monotonic() - began, 2)
+        log = process.stdout + process.stderr
+        (folder / "ngspice.out").write_text(log)
+        if process.returncode != 0:
+            raise RunError(f"ngspice exit {process.returncode}")
+        problems = check_log(log)
+        if problems:
+            raise RunError("ngspice: " + problems[0])
+
+        waves = read_waves(folder / "wave.txt")
+        if run["deck"] == "dcvsl_eval":
+            record.update(measure_dcvsl_eval(waves, vdd))
+        elif run["deck"] == "c2_eval":
+            record.update(measure_c2_eval(waves, vdd))
+        elif run["deck"] == "dcvsl_hold":
+            record.update(measure_dcvsl_hold(waves, vdd, tstop))
+        else:
+            record.update(measure_c2_hold(waves, vdd, tstop))
+
+        if run["deck"].endswith("_eval"):
+            # The deck's own meas must agree with the first measured delay
+            match = re.search(r"check_delay\s*=\s*([-+0-9.eE]+)", log)
+            if not match:
+                raise RunError("deck measurement check_delay missing")
+            own = float(match.group(1))
+            first = record["cycles"][0]["delay"] if "cycles" in record else record["edges"][0]["delay"]
+            record["check_delay"] = own
+            if abs(own - first) > max(1e-12, 0.02 * first):
+                raise RunError(f"delay {first:.4g} disagrees with deck meas {own:.4g}")
+        record["status"] = "fail" if record["failures"] else "pass"
+    except (RunError, MeasureError, OSError, subprocess.TimeoutExpired) as problem:
+        record["status"] = "error"
+        record["failures"] = [str(problem)]
+    (folder / "result.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+# PLANS
+
+def corner_runs(deck, corners, loads, variants, seeds=(None,)):
+    return [{"deck": deck, "corner": corner, "lib": lib, "vdd": vdd, "temp": temp,
+             "load": load, "variant": variant, "seed": seed}
+            for corner, lib, vdd, temp in corners for load in loads
+            for variant in variants for seed in seeds]
+
+
+SKEWED_WORST = [
+    ("sf", "mos_sf", 1.08, -40), ("sf", "mos_sf", 1.08, 125),
+    ("fs", "mos_fs", 1.32, -40), ("fs", "mos_fs", 1.32, 125),
+]
+SEEDS = tuple(range(1, 21))
+
+PLANS = {
+    "dcvsl": lambda: corner_runs("dcvsl_eval", CORNERS, DCVSL_LOADS, ("full", "bare")),
+    "c2": lambda: corner_runs("c2_eval", CORNERS, C2_LOADS, ("full", "bare")),
+    "hold": lambda: (corner_runs("dcvsl_hold", HOLD_CORNERS, ["wire"], ["full"])
+                     + corner_runs("c2_hold", HOLD_CORNERS, ["light"], ["full"])),
+    "mismatch": lambda: (corner_runs("dcvsl_eval", SKEWED_WORST, ["light"], ("full", "bare"), SEEDS)
+                         + corner_runs("c2_eval", SKEWED_WORST, ["fo4"], ["full"], SEEDS[:10])),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plans", nargs="+", choices=sorted(PLANS))
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+
+    runs = [run for plan in arguments.plans for run in PLANS[plan]()]
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        records = list(pool.map(execute, runs))
+    BUILD.mkdir(parents=True, exist_ok=True)
+    summary = BUILD / f"results-{'-'.join(arguments.plans)}.json"
+    summary.write_text(json.dumps(records, indent=1))
+
+    errors = [record for record in records if record["status"] == "error"]
+    fails = [record for record in records if record["status"] == "fail"]
+    for record in errors + fails:
+        print(f"{record['status'].upper()} {record['run']}: {'; '.join(record['failures'][:3])}")
+    print(f"{len(records)} runs, {len(fails)} failed, {len(errors)} errors, "
+          f"{time.monotonic() - began:.0f} s wall, results in {summary.relative_to(REPO)}")
+    return 1 if errors or fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,7 +14,7 @@ P_BOTTOM_LIMIT = template.NWELL_Y[0] + RULES["NW_c"]
 EDGE_ACTIV = 0.11           # the kit's cells keep Activ, GatPoly and Metal1 this far from the sides
 EDGE_POLY = 0.105
 EDGE_METAL1 = 0.105
-CONTACTED_ACTIV = 2 * RULES["Cnt_c"] + RULES["Cnt_a"]
+CONTACTED_ACTIV = round(2 * RULES["Cnt_c"] + RULES["Cnt_a"], 3)
 CONTACT_PITCH = RULES["Cnt_a"] + RULES["Cnt_b"]
 JOG_GAP = RULES["Gat_d"]    # a wider diffusion starts this far from the gate beside it
 
@@ -153,11 +153,12 @@ class Node:
 class Column:
     """One slot of the gate matrix: a gate column or a diffusion column, holding the NMOS and PMOS rows."""
 
-    def __init__(self, kind, nmos=None, pmos=None, pad=0.0, width=0.0):
+    def __init__(self, kind, nmos=None, pmos=None, pad=0.0, width=0.0, pad_right=0.0):
         if kind not in ("gate", "diffusion", "space"):
             raise LayoutError(f"unknown column kind {kind}")
         self.kind, self.nmos, self.pmos = kind, nmos, pmos
         self.pad, self.width = pad, width       # room before the contact, least width
+        self.pad_right = pad_right              # room after the contact
         self.x0 = self.x1 = None
 
     @property
@@ -239,7 +240,7 @@ class Matrix:
                             width += self._gap(device, height)[0] if device else RULES["Cnt_c"]
                     else:
                         width = RULES["Gat_b"] if left and right else RULES["Act_c"]
-                    need = max(need, width + column.pad)
+                    need = max(need, width + column.pad + column.pad_right)
                 x += max(need, column.width)
             column.x1 = snap(x)
         return snap(x)
@@ -266,9 +267,29 @@ class Matrix:
                     height = self.diffusion_height(index, row)
                     gate_left = self._gate_edge(index - 1, left, right=True)
                     gate_right = self._gate_edge(index + 1, right, right=False)
-                    x0 = gate_left if left else column.x0
-                    x1 = gate_right if right else column.x1
                     y0, y1 = row_extent(row[0], height)
+                    half = RULES["Cnt_a"] / 2
+                    x = None
+                    if node.contact and left is not None:
+                        x = snap(gate_left + self._left_gap(index) + column.pad + half)
+                    elif node.contact and right is not None:
+                        x = snap(gate_right - self._gap(right, height)[0] - column.pad_right - half)
+                    elif node.contact:
+                        raise LayoutError(f"diffusion {node.net} has no gate beside it")
+
+                    # A row that ends here stops at its contact or at the drain/source extension.
+                    if left is not None:
+                        x0 = gate_left
+                    elif node.contact:
+                        x0 = x - half - RULES["Cnt_c"]
+                    else:
+                        x0 = gate_right - RULES["Act_c"]
+                    if right is not None:
+                        x1 = gate_right
+                    elif node.contact:
+                        x1 = x + half + RULES["Cnt_c"]
+                    else:
+                        x1 = gate_left + RULES["Act_c"]
                     inner0 = x0 + (self._gap(left, height)[1] if left else 0)
                     inner1 = x1 - (self._gap(right, height)[1] if right else 0)
                     drawer.box(layers.ACTIV, inner0, y0, inner1, y1)
@@ -277,11 +298,19 @@ class Matrix:
                             d0, d1 = row_extent(row[0], device.width)
                             drawer.box(layers.ACTIV, a, d0, b, d1)
                     if node.contact:
-                        gap_left = self._gap(left, height)[0] if left else RULES["Cnt_c"]
-                        x = snap(x0 + gap_left + column.pad + RULES["Cnt_a"] / 2)
                         bottom, top = contact_row(drawer, x, y0, y1)
                         geometry["contacts"].setdefault(node.net, []).append((row[0], x, bottom, top))
         return geometry
+
+    def _left_gap(self, index):
+        """Contact gap after the left gate, the same in both rows so that the two contacts share a column."""
+        gap = 0.0
+        for row in ("nmos", "pmos"):
+            node = getattr(self.columns[index], row)
+            left, _ = self._neighbours(index, row)
+            if node is not None and node.contact and left is not None:
+                gap = max(gap, self._gap(left, self.diffusion_height(index, row))[0])
+        return gap
 
     def _gate_edge(self, index, device, right):
         if device is None:

@@ -70,8 +70,8 @@ OVERHANGS = {
 }
 
 CONTACT_ROW = {
-    "bottom": "tap Cont bottom",
-    "top": "tap Cont top",
+    "bottom": "Cont bottom",
+    "top": "Cont top",
     "size": "tap Cont size",
     "pitch": "tap Cont pitch",
     "x0": "tap Cont offset from the left side",
@@ -89,6 +89,11 @@ def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise TemplateError(f"GDS not found: {path}")
+
+    # KLayout reads LEF, DXF and others as well, so the GDS HEADER record is checked first
+    with path.open("rb") as stream:
+        if stream.read(4) != b"\x00\x06\x00\x02":
+            raise TemplateError(f"{path} is not a GDS file (no HEADER record)")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -108,9 +113,8 @@ def read_tracks(path):
     except (OSError, UnicodeDecodeError) as error:
         raise TemplateError(f"cannot read tech LEF {path}: {error}") from None
 
-    # top-level blocks
-    # Via and ViaRule blocks name layers too, so only a LAYER block at the top
-    # level is read.
+    # Via and ViaRule blocks name layers too, so only LAYER blocks at the top
+    # level are read.
     layers = {}
     block = None
     fields = None
@@ -289,17 +293,16 @@ def side_profile(cell, side):
 
 def contact_row(cell, strip, row):
     where = f"{cell.name} {row} row"
-    boxes = sorted({
-        (box.left, box.bottom, box.right, box.top)
-        for box in (polygon.bbox() for polygon in cell.regions["Cont"].each())
-        if strip[0] <= box.bottom - cell.box.bottom and box.top - cell.box.bottom <= strip[1]
-    })
-    if not boxes:
+    polygons = [
+        polygon for polygon in cell.regions["Cont"].each()
+        if strip[0] <= polygon.bbox().bottom - cell.box.bottom and polygon.bbox().top - cell.box.bottom <= strip[1]
+    ]
+    if not polygons:
         raise TemplateError(f"{where}: no tap contacts")
-    for polygon in cell.regions["Cont"].each():
-        box = polygon.bbox()
-        if (box.left, box.bottom, box.right, box.top) in boxes and not polygon.is_box():
-            raise TemplateError(f"{where}: tap contact at x = {box.left * cell.dbu:g} um is not a rectangle")
+    for polygon in polygons:
+        if not polygon.is_box():
+            raise TemplateError(f"{where}: tap contact at x = {polygon.bbox().left * cell.dbu:g} um is not a rectangle")
+    boxes = sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in polygons))
     sizes = {(right - left, top - bottom) for left, bottom, right, top in boxes}
     if len(sizes) != 1 or len({size for pair in sizes for size in pair}) != 1:
         raise TemplateError(f"{where}: tap contacts are not squares of one size")
@@ -327,13 +330,13 @@ def contact_row(cell, strip, row):
 
 def prevailing(values):
     counts = Counter(values).most_common()
-    if len(counts) > 1 and counts[0][1] == counts[1][1]:
-        raise TemplateError(f"no value prevails among {sorted(counts)}")
+    if not counts or len(counts) > 1 and counts[0][1] == counts[1][1]:
+        raise ValueError(f"no value prevails among {sorted(counts)}")
     return counts[0][0]
 
 
-def agree(label, values, dbu, errors):
-    """values maps an entity (cell and side) to a length in database units"""
+def agree(label, values, dbu, errors, noun):
+    """values maps a cell side, cell or contact row to a length in database units"""
     groups = {}
     for entity, value in values.items():
         groups.setdefault(value, []).append(entity)
@@ -345,7 +348,7 @@ def agree(label, values, dbu, errors):
         for value, entities in ordered[1:]:
             for entity in entities:
                 lines.append(f"  {entity}: {value * dbu:g} um")
-        lines.append(f"  the other {len(ordered[0][1])}: {ordered[0][0] * dbu:g} um")
+        lines.append(f"  the other {len(ordered[0][1])} reference {noun}: {ordered[0][0] * dbu:g} um")
     else:
         for value, entities in ordered:
             lines.append(f"  {value * dbu:g} um: {', '.join(entities)}")
@@ -372,7 +375,7 @@ def measure(layout, tracks, reference_cells=REFERENCE_CELLS):
     errors = []
 
     # frame
-    height = agree("cell height", {name: cells[name].height for name in reference_cells}, dbu, errors)
+    height = agree("cell height", {name: cells[name].height for name in reference_cells}, dbu, errors, "cells")
     widths = [cell.width for cell in cells.values()]
     site = math.gcd(*widths)
     if site != min(widths):
@@ -386,7 +389,7 @@ def measure(layout, tracks, reference_cells=REFERENCE_CELLS):
     reference_sides = [(name, side) for name in reference_cells for side in ("left", "right")]
 
     edges = {
-        key: agree(label, {f"{name} {side} side": profiles[name, side][0][key] for name, side in reference_sides}, dbu, errors)
+        key: agree(label, {f"{name} {side} side": profiles[name, side][0][key] for name, side in reference_sides}, dbu, errors, "sides")
         for key, label in SIDE_EDGES.items()
     }
 
@@ -405,13 +408,13 @@ def measure(layout, tracks, reference_cells=REFERENCE_CELLS):
         if key in ("bottom", "top"):
             for row in ("ptap", "ntap"):
                 contacts[row, key] = agree(
-                    f"{row} {label}", {f"{name} {row} row": rows[name, row][key] for name in reference_cells}, dbu, errors,
+                    f"{row} {label}", {f"{name} {row} row": rows[name, row][key] for name in reference_cells}, dbu, errors, "rows",
                 )
             continue
         values = {f"{name} {row} row": rows[name, row][key] for name in reference_cells for row in ("ptap", "ntap") if key in rows[name, row]}
         if not values:
             raise TemplateError(f"no reference cell has two tap contacts in a row, so there is no {label}")
-        contacts[key] = agree(label, values, dbu, errors)
+        contacts[key] = agree(label, values, dbu, errors, "rows")
 
     if errors:
         raise TemplateError("\n".join(errors))
@@ -422,8 +425,11 @@ def measure(layout, tracks, reference_cells=REFERENCE_CELLS):
     reference_overhangs = {
         key: [profiles[name, side][1][key] for name, side in reference_sides] for key in OVERHANGS
     }
-    nwell_overhang = prevailing(reference_overhangs["nwell_overhang"])
-    psd_overhang = prevailing(reference_overhangs["psd_ptap_overhang"] + reference_overhangs["psd_pmos_overhang"])
+    try:
+        nwell_overhang = prevailing(reference_overhangs["nwell_overhang"])
+        psd_overhang = prevailing(reference_overhangs["psd_ptap_overhang"] + reference_overhangs["psd_pmos_overhang"])
+    except ValueError as error:
+        raise TemplateError(f"side overhang of the reference cells: {error} (database units)") from None
 
     # spread over all kit cells
     side_spread = {}
@@ -441,9 +447,9 @@ def measure(layout, tracks, reference_cells=REFERENCE_CELLS):
         overhang_spread[keys[0].split("_")[0]] = (min(reference_flat), max(reference_flat), min(flat), max(flat), other)
 
     nwell_lowest = {name: cell.lowest("NWell") for name, cell in cells.items()}
-    nwell_low = sorted(name for name, value in nwell_lowest.items() if value != edges["nwell_bottom"])
+    nwell_low = sorted(name for name, value in nwell_lowest.items() if value < edges["nwell_bottom"])
     psd_lowest = {name: cell.lowest("pSD", above=edges["psd_ptap_top"]) for name, cell in cells.items()}
-    psd_low = sorted(name for name, value in psd_lowest.items() if value != edges["psd_pmos_bottom"])
+    psd_low = sorted(name for name, value in psd_lowest.items() if value < edges["psd_pmos_bottom"])
     nwell_clearance = min(
         (cells[name].side_clearance("NWell", edges["nwell_bottom"]) for name in nwell_low), default=None,
     )

@@ -1,11 +1,11 @@
 .SUBCKT gu_c2_x1 A B Q VDD VSS
 *.PININFO A:I B:I Q:O VDD:B VSS:B
-MP1 n1 A VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-MP2 qn B n1 VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-MN2 qn B n2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
-MN1 n2 A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP1 n1 A VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+MP2 qn B n1 VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+MN2 qn B n2 VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN1 n2 A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MPO Q qn VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
-MNO Q qn VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MPK qn Q VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.5u ng=1
-MNK qn Q VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.5u ng=1
+MNO Q qn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPK qn Q VDD VDD sg13_lv_pmos m=1 w=0.15u l=1.0u ng=1
+MNK qn Q VSS VSS sg13_lv_nmos m=1 w=0.15u l=1.0u ng=1
 .ENDS

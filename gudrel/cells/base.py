@@ -51,17 +51,46 @@ def nearest_track(x):
     return track(index)
 
 
-def vertical_pin(drawer, name, x, y0, y1, width=PIN_WIDTH, on_track=None):
-    """A pin box over the wire at x that also covers a Via1 landing on the nearest Metal2 track."""
-    on_track = nearest_track(x) if on_track is None else on_track
+def vertical_pin(drawer, name, x, y0, y1, width=PIN_WIDTH, within=None):
+    """A pin box over the wire at x that also covers a Via1 landing on a Metal2 track, the nearest one whose
+    box fits inside the x range `within`."""
     half = RULES["M1_a"] / 2
-    x0 = min(on_track - width / 2, x - half)
-    x1 = max(on_track + width / 2, x + half)
-    drawer.pin(name, snap(x0), y0, snap(x1), y1)
-    return snap(x0), snap(x1)
+    nearest = round((x - template.M2_TRACK_OFFSET) / TRACK)
+    for index in sorted(range(nearest - 2, nearest + 3), key=lambda i: abs(track(i) - x)):
+        on_track = track(index)
+        x0 = snap(min(on_track - width / 2, x - half))
+        x1 = snap(max(on_track + width / 2, x + half))
+        if within is None or (within[0] - 1e-9 <= x0 and x1 <= within[1] + 1e-9):
+            drawer.pin(name, x0, y0, x1, y1)
+            return x0, x1
+    raise LayoutError(f"pin {name} at x={x:.3f} has no Metal2 track within {within}")
 
 
 def rail_strap(drawer, x, y_from, rail):
     """Metal1 from a contact column up or down into its rail."""
     y_rail = template.VDD_RAIL_Y[0] + 0.01 if rail == "VDD" else template.VSS_RAIL_Y[1] - 0.01
     drawer.metal1([(x, y_from), (x, y_rail)])
+
+
+def band_pins(drawer, pins, obstacles, y0, y1, y_bar):
+    """Pins in one horizontal band: each joins its contact at (x, y_bar) to a box on a free Metal2 track.
+    pins: [(name, x)]; obstacles: x ranges of other Metal1 in the band."""
+    space = RULES["M1_b"]
+    half_wire = RULES["M1_a"] / 2
+    taken = [tuple(o) for o in obstacles]
+    placed = {}
+    for name, x in sorted(pins, key=lambda item: item[1]):
+        nearest = round((x - template.M2_TRACK_OFFSET) / TRACK)
+        for index in sorted(range(nearest - 3, nearest + 4), key=lambda i: (abs(track(i) - x), i)):
+            on_track = track(index)
+            x0 = snap(min(on_track - PIN_WIDTH / 2, x - half_wire))
+            x1 = snap(max(on_track + PIN_WIDTH / 2, x + half_wire))
+            if all(x1 + space <= a + 1e-9 or b + space <= x0 + 1e-9 for a, b in taken):
+                break
+        else:
+            raise LayoutError(f"pin {name} at x={x:.3f} finds no free Metal2 track in its band")
+        drawer.pin(name, snap(on_track - PIN_WIDTH / 2), y0, snap(on_track + PIN_WIDTH / 2), y1)
+        drawer.pin(name, x0, y_bar - half_wire, x1, y_bar + half_wire)
+        taken.append((x0, x1))
+        placed[name] = (x0, x1)
+    return placed

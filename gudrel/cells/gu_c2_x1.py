@@ -1,15 +1,27 @@
 from gudrel import template
 from gudrel.cells.base import CellPCell, rail_strap, sites_for, track, vertical_pin
-from gudrel.primitives import EDGE_ACTIV, Column, Device, Matrix, Node, frame, snap
+from gudrel.primitives import EDGE_ACTIV, N_BOTTOM, P_TOP, Column, Device, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
 NAME = "gu_c2_x1"
 DEVICES = ("MP1", "MP2", "MN1", "MN2", "MPO", "MNO", "MPK", "MNK")
 
-# CHANNEL TRACKS
-LOW = 1.40                  # qn to the output inverter gate
-MIDDLE = 1.72               # input poly contacts
-HIGH = 2.06                 # Q back to the keeper gate
+# CHANNEL CLEARANCE
+POLY_CONTACT_REACH = RULES["Cnt_e"] + RULES["Cnt_a"] / 2   # contact centre to the nearest Activ
+WIRE_PITCH = RULES["M1_a"] + RULES["M1_b"]
+
+
+def channel_levels(sizes):
+    """Levels of the qn wire, the input contacts and the Q wire, from the widest devices beside the channel."""
+    n_top = N_BOTTOM + max(sizes[name][0] for name in ("MN1", "MN2", "MNO", "MNK"))
+    p_bottom = P_TOP - max(sizes[name][0] for name in ("MP1", "MP2", "MPO", "MPK"))
+    # A wire here passes contact strips, which stop at most 0.02 um inside their Activ.
+    clearance = max(POLY_CONTACT_REACH, RULES["M1_b"] + RULES["M1_a"] / 2 + 0.02)
+    low = snap(n_top + clearance)
+    high = snap(p_bottom - clearance)
+    if high - low < WIRE_PITCH - 1e-9:
+        raise LayoutError(f"{NAME}: the channel between y={n_top:.3f} and y={p_bottom:.3f} is too narrow")
+    return low, snap((low + high) / 2), high
 
 
 def columns(sizes):
@@ -31,6 +43,7 @@ def columns(sizes):
 
 
 def draw(drawer, sizes):
+    low, middle, high = channel_levels(sizes)
     cols = columns(sizes)
     matrix = Matrix(cols)
     width = matrix.place(EDGE_ACTIV)
@@ -50,8 +63,8 @@ def draw(drawer, sizes):
     for name_n, name_p, pin in (("MN1", "MP1", "A"), ("MN2", "MP2", "B")):
         x = snap((gates[name_n][0] + gates[name_n][1]) / 2)
         drawer.box(layers_poly(), gates[name_n][0], gates[name_n][3], gates[name_n][1], gates[name_p][2])
-        drawer.poly_contact(x, MIDDLE)
-        vertical_pin(drawer, pin, x, MIDDLE - 0.25, MIDDLE + 0.25)
+        drawer.poly_contact(x, middle)
+        vertical_pin(drawer, pin, x, middle - 0.25, middle + 0.25)
 
     # INTERNAL NODE QN
     x_qn = [x for row, x, bottom, top in contacts["qn"]][0]
@@ -59,8 +72,8 @@ def draw(drawer, sizes):
     p_bottom = min(bottom for row, x, bottom, top in contacts["qn"] if row == "p")
     drawer.metal1([(x_qn, n_top - 0.08), (x_qn, p_bottom + 0.08)])
     x_out_gate = poly_column(drawer, gates, "MNO", "MPO")
-    drawer.poly_contact(x_out_gate, LOW, metal="vertical")
-    drawer.metal1([(x_qn, LOW), (x_out_gate, LOW)])
+    drawer.poly_contact(x_out_gate, low, metal="vertical")
+    drawer.metal1([(x_qn, low), (x_out_gate, low)])
 
     # OUTPUT Q AND KEEPER GATE
     x_q = [x for row, x, bottom, top in contacts["Q"]][0]
@@ -68,9 +81,9 @@ def draw(drawer, sizes):
     p_bottom = min(bottom for row, x, bottom, top in contacts["Q"] if row == "p")
     drawer.metal1([(x_q, n_top - 0.08), (x_q, p_bottom + 0.08)])
     x_keeper = poly_column(drawer, gates, "MNK", "MPK")
-    drawer.poly_contact(x_keeper, HIGH, metal="horizontal")
-    drawer.metal1([(x_keeper, HIGH), (x_q, HIGH)])
-    vertical_pin(drawer, "Q", x_q, 0.55, LOW - 0.32)
+    drawer.poly_contact(x_keeper, high, metal="horizontal")
+    drawer.metal1([(x_keeper, high), (x_q, high)])
+    vertical_pin(drawer, "Q", x_q, 0.55, low - 0.32)
     return cell_width
 
 

@@ -1,6 +1,7 @@
 * gu_c2_x1 input orders and output delay
 
 .lib cornerMOSlv.lib @LIB@
+.option seed=@SEED@
 .include cell.spice
 .temp @TEMP@
 

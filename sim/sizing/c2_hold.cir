@@ -1,6 +1,7 @@
 * gu_c2_x1 stall with A and B unequal
 
 .lib cornerMOSlv.lib @LIB@
+.option seed=@SEED@
 .include cell.spice
 .temp @TEMP@
 .param vdd=@VDD@

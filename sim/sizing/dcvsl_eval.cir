@@ -1,6 +1,7 @@
 * gu_dcvsl_xor2 evaluate, spacer and precharge cycles
 
 .lib cornerMOSlv.lib @LIB@
+.option seed=@SEED@
 .include cell.spice
 .include sg13g2_stdcell.spice
 .temp @TEMP@

@@ -334,9 +334,7 @@ def execute(run):
         spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         if not spiceinit.is_file():
             raise RunError("kit .spiceinit not found")
-        # Seed and thread count go in .spiceinit because the models draw mismatch while parsing
-        (folder / ".spiceinit").write_text(
-            spiceinit.read_text() + f"\nset num_threads=1\nset rndseed={run['seed'] or 1}\n")
+        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
         (folder / "cell.spice").write_text(spice_netlist(cell, run["variant"]))
 
         deck = (HERE / f"{run['deck']}.cir").read_text()
@@ -348,7 +346,8 @@ def execute(run):
             stimulus, tstop = dcvsl_stimulus(vdd)
         else:
             stimulus, tstop = c2_stimulus(vdd)
-        values = {"LIB": library, "TEMP": str(run["temp"]), "VDD": f"{vdd:.3f}",
+        # The mismatch models draw while the netlist is parsed, so the seed is a netlist option
+        values = {"LIB": library, "SEED": str(run["seed"] or 1), "TEMP": str(run["temp"]), "VDD": f"{vdd:.3f}",
                   "HALF": f"{vdd / 2:.4f}", "STIMULUS": stimulus, "TSTOP": f"{tstop * 1e9:.3f}n",
                   "TMAX": "20n", "CRAIL": loads[run["load"]], "CLOAD": loads[run["load"]]}
         for key, value in values.items():
@@ -410,10 +409,9 @@ def corner_runs(deck, corners, loads, variants, seeds=(None,)):
             for variant in variants for seed in seeds]
 
 
-SKEWED_WORST = [
-    ("sf", "mos_sf", 1.08, -40), ("sf", "mos_sf", 1.08, 125),
-    ("fs", "mos_fs", 1.32, -40), ("fs", "mos_fs", 1.32, 125),
-]
+# Worst nominal cases: the weak PMOS against the tree on sf, the weak NMOS against precharge on fs
+CONTENTION_EVALUATE = [("sf", "mos_sf", 1.08, -40), ("sf", "mos_sf", 1.08, 125)]
+CONTENTION_PRECHARGE = [("fs", "mos_fs", 1.08, -40), ("fs", "mos_fs", 1.08, 125)]
 SEEDS = tuple(range(1, 21))
 
 PLANS = {
@@ -421,16 +419,144 @@ PLANS = {
     "c2": lambda: corner_runs("c2_eval", CORNERS, C2_LOADS, ("full", "bare")),
     "hold": lambda: (corner_runs("dcvsl_hold", HOLD_CORNERS, ["wire"], ["full"])
                      + corner_runs("c2_hold", HOLD_CORNERS, ["light"], ["full"])),
-    "mismatch": lambda: (corner_runs("dcvsl_eval", SKEWED_WORST, ["light"], ("full", "bare"), SEEDS)
-                         + corner_runs("c2_eval", SKEWED_WORST, ["fo4"], ["full"], SEEDS[:10])),
+    "mismatch": lambda: (corner_runs("dcvsl_eval", CONTENTION_EVALUATE, ["light"], ("full", "bare"), SEEDS)
+                         + corner_runs("dcvsl_eval", CONTENTION_PRECHARGE, ["fo4"], ("full", "bare"), SEEDS)
+                         + corner_runs("c2_eval", CONTENTION_EVALUATE[:1] + CONTENTION_PRECHARGE[:1],
+                                       ["light"], ("full", "bare"), SEEDS[:10])),
 }
+
+
+# REPORT
+
+def corner_label(record):
+    return f"{record['corner']} {record['vdd']:.2f} V {record['temp']} C"
+
+
+def pair_up(records, deck):
+    """Full and bare runs of one deck, keyed by corner, load and seed."""
+    pairs = {}
+    for record in records:
+        if record["deck"] == deck and record["status"] != "error":
+            key = (corner_label(record), record["load"], record["seed"])
+            pairs.setdefault(key, {})[record["variant"]] = record
+    return pairs
+
+
+def dcvsl_table(records):
+    rows = ["| Corner | Load | Evaluate (ps) | Data (ps) | To 10% (ps) | Dip (%) | Glitch (%) "
+            "| Precharge (ps) | Push-out eval (%) | Push-out precharge (%) | Status |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, load, seed), pair in pair_up(records, "dcvsl_eval").items():
+        full = pair.get("full")
+        if not full or seed:
+            continue
+        measured = [cycle for cycle in full["cycles"] if "delay" in cycle]
+        early = [cycle for cycle in measured if cycle["kind"] == "early"]
+        spacer = [cycle for cycle in full["cycles"] if cycle["kind"] == "spacer"]
+        dip = max([cycle["dip"] for cycle in measured]
+                  + [1 - cycle[f"min_{rail}"] for cycle in spacer for rail in ("y", "y_n")])
+        glitch = max([cycle["glitch"] for cycle in measured]
+                     + [cycle[f"glitch_{rail}"] for cycle in spacer for rail in ("y", "y_n")])
+        pushes = ["-", "-"]
+        if "bare" in pair:
+            bare = {(c["code"], c["kind"]): c for c in pair["bare"]["cycles"] if "delay" in c}
+            for slot, key in enumerate(("delay", "precharge")):
+                pushes[slot] = f"{100 * max(c[key] / bare[(c['code'], c['kind'])][key] - 1 for c in measured):.1f}"
+        rows.append(
+            f"| {corner} | {load} | {max(c['delay'] for c in early) * 1e12:.0f} "
+            f"| {max(c['delay'] for c in measured if c['kind'] == 'late') * 1e12:.0f} "
+            f"| {max(c['to_low'] for c in measured) * 1e12:.0f} | {100 * dip:.1f} | {100 * glitch:.1f} "
+            f"| {max(c['precharge'] for c in measured) * 1e12:.0f} | {pushes[0]} | {pushes[1]} | {full['status']} |")
+    return rows
+
+
+def c2_table(records):
+    rows = ["| Corner | Load | Rise (ps) | Fall (ps) | Push-out rise (%) | Push-out fall (%) | Status |",
+            "|---|---|---|---|---|---|---|"]
+    for (corner, load, seed), pair in pair_up(records, "c2_eval").items():
+        full = pair.get("full")
+        if not full or seed:
+            continue
+        figures = []
+        for edge in ("rise", "fall"):
+            edges = [e for e in full["edges"] if e["order"].endswith(edge)]
+            figures.append(f"{max(e['delay'] for e in edges) * 1e12:.0f}")
+        for edge in ("rise", "fall"):
+            if "bare" not in pair:
+                figures.append("-")
+                continue
+            bare = {e["order"]: e["delay"] for e in pair["bare"]["edges"]}
+            figures.append(f"{100 * max(e['delay'] / bare[e['order']] - 1 for e in full['edges'] if e['order'].endswith(edge)):.1f}")
+        rows.append(f"| {corner} | {load} | {' | '.join(figures)} | {full['status']} |")
+    return rows
+
+
+def hold_table(records):
+    rows = ["| Deck | Corner | Worst low node (% VDD) | Worst high node (% VDD) | Status |",
+            "|---|---|---|---|---|"]
+    for record in records:
+        if not record["deck"].endswith("_hold") or record["status"] == "error":
+            continue
+        low = max((s for s in record["states"] if s["level"] == 0), key=lambda s: s["worst"])
+        high = min((s for s in record["states"] if s["level"] == 1), key=lambda s: s["worst"])
+        rows.append(f"| {record['deck']} | {corner_label(record)} | {low['node']} {100 * low['worst']:.3f} "
+                    f"| {high['node']} {100 * high['worst']:.2f} | {record['status']} |")
+    return rows
+
+
+def mismatch_table(records):
+    rows = ["| Deck | Corner | Load | Seeds | Slowest (ps) | Worst push-out (%) | Worst precharge push-out (%) "
+            "| Worst to 10% (ps) | Failed |", "|---|---|---|---|---|---|---|---|---|"]
+    for deck, key in (("dcvsl_eval", "cycles"), ("c2_eval", "edges")):
+        groups = {}
+        for (corner, load, seed), pair in pair_up(records, deck).items():
+            if seed and "full" in pair:
+                groups.setdefault((corner, load), []).append(pair)
+        for (corner, load), pairs in groups.items():
+            slowest, pushes, precharge, low, failed = [], [], [], [], 0
+            for pair in pairs:
+                failed += pair["full"]["status"] != "pass"
+                measured = [item for item in pair["full"][key] if "delay" in item]
+                slowest += [item["delay"] for item in measured]
+                low += [item["to_low"] for item in measured if "to_low" in item]
+                if "bare" not in pair:
+                    continue
+                name = (lambda item: (item["code"], item["kind"])) if key == "cycles" else (lambda item: item["order"])
+                bare = {name(item): item for item in pair["bare"][key] if "delay" in item}
+                pushes += [item["delay"] / bare[name(item)]["delay"] - 1 for item in measured]
+                precharge += [item["precharge"] / bare[name(item)]["precharge"] - 1
+                              for item in measured if "precharge" in item]
+            figures = [f"{max(slowest) * 1e12:.0f}",
+                       f"{100 * max(pushes):.1f}" if pushes else "-",
+                       f"{100 * max(precharge):.1f}" if precharge else "-",
+                       f"{max(low) * 1e12:.0f}" if low else "-"]
+            rows.append(f"| {deck} | {corner} | {load} | {len(pairs)} | {' | '.join(figures)} | {failed} |")
+    return rows
+
+
+def report(records):
+    for title, table in (("DCVSL evaluate", dcvsl_table), ("C-element", c2_table),
+                         ("Retention", hold_table), ("Mismatch", mismatch_table)):
+        rows = table(records)
+        if len(rows) > 2:
+            print(f"\n{title}\n" + "\n".join(rows))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plans", nargs="+", choices=sorted(PLANS))
+    parser.add_argument("plans", nargs="*", help=f"any of {', '.join(sorted(PLANS))}")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--report", nargs="*", metavar="RESULTS", help="print tables from result files")
     arguments = parser.parse_args()
+
+    if arguments.report is not None:
+        records = []
+        for path in arguments.report:
+            records += json.loads(Path(path).read_text())
+        report(records)
+        return 0
+    if not arguments.plans or not set(arguments.plans) <= set(PLANS):
+        parser.error(f"name plans from {', '.join(sorted(PLANS))}, or --report")
 
     runs = [run for plan in arguments.plans for run in PLANS[plan]()]
     began = time.monotonic()
@@ -444,6 +570,7 @@ def main():
     fails = [record for record in records if record["status"] == "fail"]
     for record in errors + fails:
         print(f"{record['status'].upper()} {record['run']}: {'; '.join(record['failures'][:3])}")
+    report(records)
     print(f"{len(records)} runs, {len(fails)} failed, {len(errors)} errors, "
           f"{time.monotonic() - began:.0f} s wall, results in {summary.relative_to(REPO)}")
     return 1 if errors or fails else 0

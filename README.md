@@ -1,0 +1,93 @@
+# Gudrel
+
+Gudrel is a library of dual-rail dynamic DCVSL gates and handshake cells (C-elements, a completion detector and a
+mutex) for IHP SG13G2 at 1.2 V. The cells serve self-timed dual-rail datapaths, where each stage is precharged and
+evaluated by its handshake controller and the data are timed by completion detection. Every cell is a KLayout PCell
+written in Python on `klayout.db`, and its device sizes come from a hand-written CDL schematic.
+
+## Getting started
+
+The machine must provide `$PYTHON_EXE` (a Python 3.11 with `klayout.db`), `$PDK_ROOT` holding `ihp-sg13g2`, and
+the `signoff` command. On a fresh machine, two commands are used:
+
+```
+make setup all    # build/venv, then the GDS and LEF of every cell
+make test         # unit tests (pytest)
+```
+
+`.ci/run` calls the same test command, rebuilds every view and then runs the whole sign-off.
+
+| Target | Result |
+|---|---|
+| `setup` | `build/venv`, with the package installed in editable mode and its test extra |
+| `gds` | `build/gds/CELL.gds` for every cell |
+| `lef` | `build/lef/CELL.lef` from the GDS |
+| `views` | copies the rebuilt LEF to `lef/` for committing |
+| `template` | regenerates `gudrel/template.py` from the kit's stdcell GDS |
+| `verilog` | checks that every cell has its `cells/CELL/CELL.v` (no generator yet) |
+| `test` | runs pytest |
+| `extract` | `signoff extract signoff/gudrel.toml` |
+| `signoff` | `signoff run signoff/gudrel.toml` |
+
+The list of cells is the `CELLS` variable at the top of the Makefile.
+
+## Sign-off
+
+`signoff`, the machine's sign-off command, is a tool the project needs. It judges the views we build, and only its
+last line counts. The library is signed off only when that line is SIGNOFF PASS. SIGNOFF OPEN means that everything
+still failing is listed, with its reason, in `signoff/pending`. The configuration is `signoff/gudrel.toml`.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| gu_c2_x1 | Muller C-element with a weak keeper | drawn |
+| gu_dcvsl_xor2 | Dy-DCVSL XOR2 and XNOR2 | drawn |
+| gu_tgedcvsl_xor2 | TG-EDCVSL XOR2 | not drawn yet |
+| gu_ac2p_x1 | asymmetric C-element | not drawn yet |
+| gu_cd2_x1 | two-bit completion detector | not drawn yet |
+| gu_edcvsl_xor2 | EDCVSL XOR2 | not drawn yet |
+| gu_tgedcvsl_and2 | TG-EDCVSL AND2 | not drawn yet |
+| gu_tgedcvsl_xor3 | TG-EDCVSL XOR3 | not drawn yet |
+| gu_edcvsl_lct_xor2 | EDCVSL XOR2 with LECTOR leakage control | not drawn yet |
+| gu_mutex_x1 | mutex | not drawn yet |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `gudrel/` | rule table, layers, template, primitives, cell PCells, library, GDS and LEF writers |
+| `cells/` | per cell, the hand-written CDL and the Verilog model |
+| `lef/` | committed LEF views |
+| `signoff/` | sign-off configuration and pending list |
+| `tools/` | generators of committed files, such as the template measurement |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `doc/` | design notes and the design review table |
+| `sim/` | schematic simulations used for sizing |
+
+Build output goes to `build/` only, and GDS, extraction output and logs are never committed.
+
+## Placing the PCells in KLayout
+
+Importing `gudrel.library` registers the KLayout library "Gudrel" with every PCell. A PCell is named after its
+cell, and its parameters are the widths and lengths of its devices, with the CDL values as defaults.
+
+In batch, with the package installed:
+
+```python
+import klayout.db as db
+import gudrel.library
+
+layout = db.Layout()
+cell = layout.create_cell("gu_c2_x1", "Gudrel", {})
+```
+
+In the GUI, a Python macro that puts the repository's root on `sys.path` and imports `gudrel.library` makes the
+library appear in the library browser. Note that KLayout's own Python is not `$PYTHON_EXE`, so the package is
+found through `sys.path` there and not through the venv.
+
+## Packages
+
+pytest is installed from PyPI by `make setup`. klayout is taken from `$PYTHON_EXE`, which the venv can see because
+it is created with `--system-site-packages`, and `pyproject.toml` pins it to the 0.30 series that the machine has.
+numpy is needed only by the sizing scripts under `sim/` (extra `sizing`), and `$PYTHON_EXE` already has it.

@@ -2,6 +2,9 @@ CELLS := gu_c2_x1 gu_dcvsl_xor2
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+
+# The source tree is imported in place and never installed, so a copy of the tree builds its own cells.
+export PYTHONPATH := $(CURDIR)
 SETUP := $(VENV)/.setup
 
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -24,11 +27,11 @@ $(SETUP): pyproject.toml
 	test -x $(PYTHON) || $(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PYTHON_EXE) -c 'import sysconfig; print(sysconfig.get_path("purelib"))' \
 		> "$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')/python_exe.pth"
-	$(PYTHON) -m pip install --disable-pip-version-check --quiet --editable '.[test]'
+	$(PYTHON) -m pip install --disable-pip-version-check --quiet 'pytest>=7'
 	touch $@
 
 # VIEWS
-gds: $(SETUP)
+gds: | $(SETUP)
 	$(PYTHON) -m gudrel.build --out build/gds $(CELLS)
 
 lef: $(LEF)
@@ -40,7 +43,7 @@ views: lef
 	mkdir -p lef
 	install -m 644 $(LEF) lef/
 
-template: $(SETUP)
+template: | $(SETUP)
 	$(PYTHON) tools/measure_template.py
 
 verilog:
@@ -49,7 +52,7 @@ verilog:
 	done
 
 # CHECKS
-test: $(SETUP)
+test: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
 signoff: all

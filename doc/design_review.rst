@@ -27,8 +27,8 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        rising and no data arcs, and the controller raises PRE only on valid inputs.
      - Sign-off logic and arcs of both cells at typ and slow, and a bench that sweeps data arrival after PRE
        rising and must flag every arrival inside the setup. Not built yet: the cells
-       (``gudrel:cell:gu_edcvsl_xor2``, ``gudrel:cell:gu_edcvsl_lct_xor2``), the arcs (``gudrel:arcs``) and
-       the sweep (``gudrel:spec:setup_sweep``).
+       (``sow:cell:gu_edcvsl_xor2``, ``sow:cell:gu_edcvsl_lct_xor2``), the arcs (``gudrel:arcs``) and
+       the sweep (``sow:spec:setup_sweep``).
    * - 2
      - A Dy-DCVSL rail held by one feedback device drifts during a stall at slow, 125 C. With PMOS only, the
        low rail passes 10% of VDD after 4.5 us. With NMOS only, the both-high state drops below 90% after
@@ -39,7 +39,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - The staticizers are drawn on both rails of gu_dcvsl_xor2 and are in its CDL, so lvs compares them. The
        fault that cuts the keeper node of gu_dcvsl_xor2 must fail lvs. Schematic contention runs are in the
        sizing note. Not built yet: the retention row (100 us stall in every pipeline state, 125 C at every
-       corner) as ``gudrel:spec:retention`` and the extracted contention row as ``gudrel:spec:contention``.
+       corner) as ``sow:spec:retention`` and the extracted contention row as ``sow:spec:contention``.
    * - 3
      - With gu_ac2p_x1 driving PRE (P on input valid, A on next stage empty), the next stage takes token T and
        precharges while the source still holds T, and the stage evaluates T a second time. The window is
@@ -49,7 +49,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        for the rising-only matched delay.
      - Icarus and ngspice block simulations with the source's return-to-zero delay swept from 0.1 to 10 ns,
        where the tokens out must equal the tokens in, value for value. Not built yet:
-       ``gudrel:block:icarus_tokens``, ``gudrel:block:ngspice_tokens``.
+       ``sow:block:icarus_tokens``, ``sow:block:ngspice_tokens``.
    * - 4
      - Every stage sees its inputs go back to spacer while PRE is still high. In a TG block, A = A_N = 0 turns
        on both TG PMOS and joins B to B_N, so current flows between the upstream inverters. A Verilog model
@@ -59,9 +59,9 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        cross-coupled NMOS and the staticizers, no TG block may form a supply path in that input state, and the
        Verilog models hold their outputs as UDPs.
      - gu_c2_x1 and gu_dcvsl_xor2 have UDP models that hold their outputs. Not built yet: the stall bench
-       rows (``gudrel:spec:retention``, ``gudrel:spec:stall_current``) and the Icarus token check with a
-       fault that makes one gate's model combinational (``gudrel:block:icarus_tokens``,
-       ``gudrel:fault:combinational_model``).
+       rows (``sow:spec:retention``, ``sow:spec:stall_current``) and the Icarus token check with a
+       fault that makes one gate's model combinational (``sow:block:icarus_tokens``,
+       ``sow:fault:combinational_model``).
    * - 5
      - Timing-driven global placement calls remove_buffers. On a chain of inv, buf_1, buf_1, dlygate4sd3_1 and
        inv it removed three buffers. The matched delay is gone from the routed block, and the routed check
@@ -71,7 +71,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        repair steps are skipped.
      - A project check compares the routed netlist with the hand netlist instance by instance (fill aside),
        and a fault that drops dont_touch must fail it. Not built yet: ``gudrel:routed``,
-       ``gudrel:block:netlist_compare``, ``gudrel:fault:dont_touch``.
+       ``sow:block:netlist_compare``, ``sow:fault:dont_touch``.
    * - 6
      - At power-up every C-element is in its hold state, so PRE comes up at random. An EDCVSL stage emits a
        phantom token, a TG stage evaluates with F and F_N both near 1 V, and the UDPs in Icarus stay at x.
@@ -79,8 +79,8 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - A RESET_N port clears every C-element through kit AND gates on its inputs, so every PRE and DONE starts
        low. The models start from the same cleared state as the silicon.
      - Icarus and ngspice block simulations that start with each C-element at 1 and at x, then reset, and
-       must then give exactly the tokens sent. Not built yet: ``gudrel:block:icarus_tokens``,
-       ``gudrel:block:ngspice_tokens``.
+       must then give exactly the tokens sent. Not built yet: ``sow:block:icarus_tokens``,
+       ``sow:block:ngspice_tokens``.
    * - 7
      - The template script as first planned fails on the installed kit. The lower NWell edge is at 1.75 um
        in 72 of 84 cells and between 1.595 and 1.74 um in the other 12, pSD varies in the same way, and the
@@ -97,7 +97,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - One transient per input vector and grid point gives every arc of both rails. Constraints use a 3 by 3
        grid with seeded bisection, and the budget is re-based on measured costs.
      - ``make lib`` prints its run count and wall time, and CI prints the time of each step. Not built yet:
-       ``gudrel:char:runner``, and the Liberty files under ``gudrel:liberty``.
+       ``sow:char:runner``, and the Liberty files under ``gudrel:liberty``.
    * - 9
      - A setup trial judged by the steady rail staying above 90% of VDD never passes at light load. With data
        settled 700 ps early, charge sharing alone dips that rail by 13.7% at 1 fF and 10.5% at 3 fF (typ).
@@ -106,8 +106,8 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        must be within 5% of VDD of that run, and the delay may grow by at most 10%. The constraint load is
        stated in the Liberty header, and charge sharing is bounded by a spec row of its own.
      - A characteriser unit test in which the reference run passes at every grid point and a case just past
-       the limit fails, and the charge-sharing row. Not built yet: ``gudrel:char:runner``,
-       ``gudrel:spec:charge_sharing``.
+       the limit fails, and the charge-sharing row. Not built yet: ``sow:char:runner``,
+       ``sow:spec:charge_sharing``.
    * - 10
      - An ngspice ``meas`` whose crossing falls outside its window prints "failed", ngspice exits 0, and the
        vector keeps its previous value. The slowest slew with the largest load at slow hits this, as does
@@ -116,14 +116,14 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - Each point writes its own record with a status. The runner fails on a missing or non-numeric record or
        a failed measurement, and bisection counts a missing delay as a fail.
      - A unit case whose window is too short for one point must make ``make lib`` fail. Not built yet:
-       ``gudrel:char:runner``.
+       ``sow:char:runner``.
    * - 11
      - ngspice keeps every transient plot in memory, 1.45 MB per run and about 8.7 GB for one XOR3
        constraint group in a single process.
      - moderate
      - Each plot is destroyed once it has been measured, and the runner prints the resident memory of its
        largest worker.
-     - CI prints that figure and holds it under a stated limit. Not built yet: ``gudrel:char:runner``.
+     - CI prints that figure and holds it under a stated limit. Not built yet: ``sow:char:runner``.
    * - 12
      - The installed flow's track script lays Metal2 at a 0.42 um pitch instead of the technology LEF's
        0.48 um, so a pin one track wide lands on a track at only one placement in seven.
@@ -139,15 +139,15 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - moderate
      - The plan and the datasheets state that the true rail is the inverter on Y_N.
      - The block simulations compare every output token with an independent reference model, and a patch
-       that uncrosses one rail pair must fail them. Not built yet: ``gudrel:block:icarus_tokens``,
-       ``gudrel:fault:uncrossed_pair``, and the cell as ``gudrel:cell:gu_tgedcvsl_and2``.
+       that uncrosses one rail pair must fail them. Not built yet: ``sow:block:icarus_tokens``,
+       ``sow:fault:uncrossed_pair``, and the cell as ``sow:cell:gu_tgedcvsl_and2``.
    * - 14
      - The worst leakage corner was missing. At fast, 1.32 V and 125 C, off-state leakage is about 40 times
        that at slow, 125 C (NMOS 7.1 against 0.18 nA/um).
      - moderate
      - The fast corner also carries 125 C runs of the leakage and retention rows.
-     - The retention row and the leakage table at fast, 125 C. Not built yet: ``gudrel:spec:retention``,
-       ``gudrel:spec:leakage``.
+     - The retention row and the leakage table at fast, 125 C. Not built yet: ``sow:spec:retention``,
+       ``sow:study:leakage``.
    * - S1
      - The corner set has no skewed MOS corner. The staticizer PMOS fights a four-high NMOS stack in
        gu_dcvsl_xor2 and is strongest against it at slow NMOS with fast PMOS, while the precharge PMOS against
@@ -157,9 +157,9 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - serious
      - The contention, EDCVSL race and charge-sharing rows are also run at the two skewed MOS corners (sf and
        fs), and the C-element cells get contention rows of their own.
-     - Schematic runs in the sizing note; extracted contention row pending (``gudrel:spec:contention``). The
-       skewed-corner race and charge-sharing rows are pending as ``gudrel:spec:edcvsl_race`` and
-       ``gudrel:spec:charge_sharing``.
+     - Schematic runs in the sizing note; extracted contention row pending (``sow:spec:contention``). The
+       skewed-corner race and charge-sharing rows are pending as ``sow:spec:edcvsl_race`` and
+       ``sow:spec:charge_sharing``.
 
        .. result of the skewed-corner runs: see doc/sizing.md
    * - S2
@@ -171,7 +171,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        the controller of stage i is therefore completion of stage i+1's outputs, and the last stage uses the
        sink's acknowledge.
      - Block simulations with the sink stalled for random times. Not built yet:
-       ``gudrel:block:icarus_tokens``.
+       ``sow:block:icarus_tokens``.
    * - S3
      - In gu_tgedcvsl_xor2 with A at spacer and B valid, both TG PMOS conduct and short B to B_N. The stall
        bench only stalls after both pairs are spacer and never plays B arriving long before A. With ideal
@@ -181,7 +181,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - The stall bench stalls in every partly valid input state, in both pair orders, with PRE low and with
        PRE high. The inputs are driven by kit inverters, and their supply current counts in the
        stall-current row.
-     - Not built yet: ``gudrel:spec:stall_current``, and the cell as ``gudrel:cell:gu_tgedcvsl_xor2``.
+     - Not built yet: ``sow:spec:stall_current``, and the cell as ``sow:cell:gu_tgedcvsl_xor2``.
    * - S4
      - No bench drives gu_mutex_x1 into metastability. If the filter PMOS sources were tied to VDD in both
        CDL and layout, the filter would become two plain inverters. Separated requests would still be granted
@@ -189,5 +189,5 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - serious
      - A mutex bench bisects the request separation to the balance point. With the grants loaded by kit
        gates, both must stay below the logic threshold until the latch resolves.
-     - Not built yet: ``gudrel:spec:mutex_metastability``. The mutex is not drawn yet
-       (``gudrel:cell:gu_mutex_x1``).
+     - Not built yet: ``sow:spec:mutex_metastability``. The mutex is not drawn yet
+       (``sow:cell:gu_mutex_x1``).

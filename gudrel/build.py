@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gudrel import cdl
-from gudrel.primitives import Drawer, LayoutError
+from gudrel.primitives import Drawer, LayoutError, check_device
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,7 +19,15 @@ def known_cells():
 
 def sizes_from_schematic(cell, devices):
     schematic = cdl.read(cell)
-    return {name: (schematic.device(name).w, schematic.device(name).l) for name in devices}
+    sizes = {}
+    for name in devices:
+        device = schematic.device(name)
+        try:
+            check_device(name, device.kind, device.w, device.l)
+        except LayoutError as error:
+            raise LayoutError(f"{cell}: {error}") from None
+        sizes[name] = (device.w, device.l)
+    return sizes
 
 
 def build_cell(cell, out_dir):
@@ -57,7 +65,7 @@ def main(argv=None):
                 raise LayoutError(f"unknown cell {name}; known cells are {', '.join(sorted(known_cells()))}")
         for name in names:
             print(f"build: {build_cell(name, Path(args.out))}")
-    except (LayoutError, cdl.CdlError) as error:
+    except (LayoutError, cdl.CdlError, OSError, RuntimeError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

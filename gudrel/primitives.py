@@ -17,6 +17,7 @@ EDGE_METAL1 = 0.105
 CONTACTED_ACTIV = round(2 * RULES["Cnt_c"] + RULES["Cnt_a"], 3)
 CONTACT_PITCH = RULES["Cnt_a"] + RULES["Cnt_b"]
 JOG_GAP = RULES["Gat_d"]    # a wider diffusion starts this far from the gate beside it
+ROW_WIDTH = {"n": round(N_TOP_LIMIT - N_BOTTOM, 3), "p": round(P_TOP - P_BOTTOM_LIMIT, 3)}
 
 
 class LayoutError(ValueError):
@@ -37,6 +38,13 @@ def check_range(name, value, low, high):
         raise LayoutError(f"{name} = {value} is outside {low} to {high}")
     if abs(value / GRID - round(value / GRID)) > 1e-6:
         raise LayoutError(f"{name} = {value} is off the {GRID} um grid")
+
+
+def check_device(name, kind, width, length):
+    if kind not in ROW_WIDTH:
+        raise LayoutError(f"{name} kind must be n or p, not {kind}")
+    check_range(f"{name} w", width, RULES["Act_a"], ROW_WIDTH[kind])
+    check_range(f"{name} l", length, RULES["Gat_a"], 2.0)
 
 
 class Drawer:
@@ -195,8 +203,12 @@ class Matrix:
             if column.kind != "gate":
                 continue
             for row in ("nmos", "pmos"):
-                if getattr(column, row) is None:
+                device = getattr(column, row)
+                if device is None:
                     continue
+
+                # Device alone allows the PMOS row's width, which the NMOS row cannot hold.
+                check_range(f"{device.name} w", device.width, RULES["Act_a"], ROW_WIDTH[row[0]])
                 for side in (index - 1, index + 1):
                     if not (0 <= side < len(self.columns)) or self.columns[side].kind != "diffusion" \
                             or getattr(self.columns[side], row) is None:

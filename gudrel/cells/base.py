@@ -20,19 +20,19 @@ def sites_for(width):
 class CellPCell(db.PCellDeclarationHelper):
     """A library cell whose parameters are its device sizes, with the hand schematic's values as defaults."""
 
-    cell_name = None
+    schematic_name = None
     devices = ()
 
     def __init__(self):
         super().__init__()
-        schematic = cdl.read(self.cell_name)
+        schematic = cdl.read(self.schematic_name)
         for name in self.devices:
             device = schematic.device(name)
             self.param(f"w_{name}", self.TypeDouble, f"{name} w (um)", default=device.w)
             self.param(f"l_{name}", self.TypeDouble, f"{name} l (um)", default=device.l)
 
     def display_text_impl(self):
-        return self.cell_name
+        return self.schematic_name
 
     def sizes(self):
         return {name: (getattr(self, f"w_{name}"), getattr(self, f"l_{name}")) for name in self.devices}
@@ -42,7 +42,7 @@ class CellPCell(db.PCellDeclarationHelper):
 
     @classmethod
     def default_sizes(cls):
-        schematic = cdl.read(cls.cell_name)
+        schematic = cdl.read(cls.schematic_name)
         return {name: (schematic.device(name).w, schematic.device(name).l) for name in cls.devices}
 
 

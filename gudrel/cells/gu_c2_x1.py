@@ -99,7 +99,7 @@ def poly_column(drawer, gates, name_n, name_p):
 
 
 class GuC2X1(CellPCell):
-    cell_name = NAME
+    schematic_name = NAME
     devices = DEVICES
 
     def draw(self, drawer, sizes):

@@ -228,7 +228,7 @@ def draw(drawer, sizes):
 
 
 class GuDcvslXor2(CellPCell):
-    cell_name = NAME
+    schematic_name = NAME
     devices = DEVICES
 
     def draw(self, drawer, sizes):

@@ -136,10 +136,12 @@ def pwl(name, node, edges, vdd, start=0.0):
 
 
 # Each cycle is 5 ns: data at 0.3 ns (early) or 1.3 ns (late), PRE up at 1 ns,
-# A pair to spacer at 2.5 ns, B pair at 2.8 ns, PRE down at 3.5 ns
+# A pair to spacer at 2.5 ns, B pair at 2.8 ns, PRE down at 3.5 ns.
+# The last two late codes join the staying rail to an A-level node that the cycle before
+# discharged and spacer precharge left low, which is the worst charge sharing.
 DCVSL_CYCLES = [
     ((0, 0), "early"), ((0, 1), "early"), ((1, 0), "early"), ((1, 1), "early"),
-    ((1, 0), "late"), ((0, 0), "late"), (None, "spacer"),
+    ((1, 0), "late"), ((0, 0), "late"), ((1, 0), "late"), (None, "spacer"),
 ]
 CYCLE = 5 * NS
 
@@ -199,6 +201,8 @@ def measure_dcvsl_eval(waves, vdd):
                     time, waves[inverter[rail]], start + 1.0 * NS, start + 3.5 * NS) / vdd
                 if lowest < LIMITS["high"]:
                     failures.append(f"cycle {index} spacer: {rail} fell to {lowest:.2f} VDD")
+                if result[f"glitch_{rail[2:-1]}"] > LIMITS["glitch"]:
+                    failures.append(f"cycle {index} spacer: glitch on the inverter of {rail}")
             cycles.append(result)
             continue
 
@@ -219,9 +223,13 @@ def measure_dcvsl_eval(waves, vdd):
         result["hold_low"] = window_max(time, waves[falls], start + 2.5 * NS, start + 3.5 * NS) / vdd
         result["hold_high"] = window_min(time, waves[stays], start + 2.5 * NS, start + 3.5 * NS) / vdd
         result["precharge"] = crossing(time, waves[falls], half, "rise", pre_fall) - pre_fall
+        result["to_high"] = crossing(time, waves[falls], LIMITS["high"] * vdd, "rise", pre_fall,
+                                     start + 4.95 * NS) - pre_fall
         result["end_low"] = min(value_at(time, waves[rail], start + 4.95 * NS)
                                 for rail in ("v(y)", "v(y_n)")) / vdd
         name = f"cycle {index} {result['code']} {kind}"
+        if result["glitch"] > LIMITS["glitch"]:
+            failures.append(f"{name}: inverter glitch {result['glitch']:.2f} VDD")
         if result["hold_low"] > LIMITS["low"]:
             failures.append(f"{name}: {falls} not held low ({result['hold_low']:.2f} VDD)")
         if result["hold_high"] < LIMITS["high"]:
@@ -289,6 +297,23 @@ def measure_c2_hold(waves, vdd, tstop):
             if (level and worst_value < LIMITS["high"]) or (not level and worst_value > LIMITS["low"]):
                 failures.append(f"{name} {'high' if level else 'low'} reached {worst_value:.3f} VDD")
     return {"states": states, "failures": failures}
+
+
+def judge_contention(full, bare):
+    """Fail a DCVSL run whose evaluate or precharge delay grows too much against its bare twin."""
+    reference = {(cycle["code"], cycle["kind"]): cycle for cycle in bare["cycles"] if "delay" in cycle}
+    for cycle in full["cycles"]:
+        if "delay" not in cycle:
+            continue
+        twin = reference.get((cycle["code"], cycle["kind"]))
+        if twin is None:
+            raise MeasureError(f"{full['run']}: no bare cycle {cycle['code']} {cycle['kind']}")
+        for key in ("delay", "precharge"):
+            growth = cycle[key] / twin[key] - 1
+            cycle[f"push_{key}"] = growth
+            if growth > LIMITS["pushout"]:
+                full["failures"].append(f"{cycle['code']} {cycle['kind']}: {key} grows {100 * growth:.1f}%")
+    full["status"] = "fail" if full["failures"] else "pass"
 
 
 # RUNS
@@ -444,8 +469,8 @@ def pair_up(records, deck):
 
 def dcvsl_table(records):
     rows = ["| Corner | Load | Evaluate (ps) | Data (ps) | To 10% (ps) | Dip (%) | Glitch (%) "
-            "| Precharge (ps) | Push-out eval (%) | Push-out precharge (%) | Status |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| Precharge (ps) | To 90% (ps) | Push-out eval (%) | Push-out precharge (%) | Status |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, load, seed), pair in pair_up(records, "dcvsl_eval").items():
         full = pair.get("full")
         if not full or seed:
@@ -466,7 +491,8 @@ def dcvsl_table(records):
             f"| {corner} | {load} | {max(c['delay'] for c in early) * 1e12:.0f} "
             f"| {max(c['delay'] for c in measured if c['kind'] == 'late') * 1e12:.0f} "
             f"| {max(c['to_low'] for c in measured) * 1e12:.0f} | {100 * dip:.1f} | {100 * glitch:.1f} "
-            f"| {max(c['precharge'] for c in measured) * 1e12:.0f} | {pushes[0]} | {pushes[1]} | {full['status']} |")
+            f"| {max(c['precharge'] for c in measured) * 1e12:.0f} | {max(c['to_high'] for c in measured) * 1e12:.0f} "
+            f"| {pushes[0]} | {pushes[1]} | {full['status']} |")
     return rows
 
 
@@ -562,6 +588,13 @@ def main():
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         records = list(pool.map(execute, runs))
+    for (corner, load, seed), pair in pair_up(records, "dcvsl_eval").items():
+        if "full" in pair and "bare" in pair:
+            try:
+                judge_contention(pair["full"], pair["bare"])
+            except MeasureError as problem:
+                pair["full"]["status"] = "error"
+                pair["full"]["failures"].append(str(problem))
     BUILD.mkdir(parents=True, exist_ok=True)
     summary = BUILD / f"results-{'-'.join(arguments.plans)}.json"
     summary.write_text(json.dumps(records, indent=1))

@@ -19,7 +19,7 @@ make test         # unit tests (pytest)
 
 | Target | Result |
 |---|---|
-| `setup` | `build/venv`, with the package installed in editable mode and its test extra |
+| `setup` | `build/venv` with pytest; the package itself is imported from the source tree through `PYTHONPATH` |
 | `gds` | `build/gds/CELL.gds` for every cell |
 | `lef` | `build/lef/CELL.lef` from the GDS |
 | `views` | copies the rebuilt LEF to `lef/` for committing |
@@ -72,7 +72,7 @@ Build output goes to `build/` only, and GDS, extraction output and logs are neve
 Importing `gudrel.library` registers the KLayout library "Gudrel" with every PCell. A PCell is named after its
 cell, and its parameters are the widths and lengths of its devices, with the CDL values as defaults.
 
-In batch, with the package installed:
+In batch, with the repository's root on `PYTHONPATH`:
 
 ```python
 import klayout.db as db
@@ -88,6 +88,7 @@ found through `sys.path` there and not through the venv.
 
 ## Packages
 
-pytest is installed from PyPI by `make setup`. klayout is taken from `$PYTHON_EXE`, which the venv can see because
+pytest is installed from PyPI by `make setup`. The package is never installed, so a copy of the tree (as the
+sign-off's fault runs make) builds its own cells. klayout is taken from `$PYTHON_EXE`, which the venv can see because
 it is created with `--system-site-packages`, and `pyproject.toml` pins it to the 0.30 series that the machine has.
 numpy is needed only by the sizing scripts under `sim/` (extra `sizing`), and `$PYTHON_EXE` already has it.

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gudrel import cdl, template
-from gudrel.primitives import Drawer, LayoutError, frame, snap
+from gudrel.primitives import Drawer, LayoutError, check_device, frame, snap
 from gudrel.rules import RULES
 
 TRACK = template.M2_TRACK_PITCH
@@ -38,7 +38,11 @@ class CellPCell(db.PCellDeclarationHelper):
         return {name: (getattr(self, f"w_{name}"), getattr(self, f"l_{name}")) for name in self.devices}
 
     def produce_impl(self):
-        self.draw(Drawer(self.cell), self.sizes())
+        schematic = cdl.read(self.schematic_name)
+        sizes = self.sizes()
+        for name, (w, l) in sizes.items():
+            check_device(name, schematic.device(name).kind, w, l)
+        self.draw(Drawer(self.cell), sizes)
 
     @classmethod
     def default_sizes(cls):

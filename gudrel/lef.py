@@ -7,13 +7,8 @@ from fractions import Fraction
 
 import klayout.db as db
 
-# LAYERS
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-PR_BOUNDARY = (189, 4)
+from gudrel.layers import METAL1, METAL1_PIN, METAL2, PR_BOUNDARY, VIA1
+from gudrel.layers import METAL1_LABEL as METAL1_TEXT
 
 KNOWN_METAL = {METAL1, METAL1_PIN, METAL1_TEXT, METAL2, VIA1}
 METAL_LAYER_NUMBERS = {8, 10, 19, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134}

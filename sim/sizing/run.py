@@ -190,7 +190,7 @@ def measure_dcvsl_eval(waves, vdd):
     cycles, failures = [], []
     for index, (code, kind) in enumerate(DCVSL_CYCLES):
         start = index * CYCLE
-        result = {"code": "spacer" if code is None else f"{code[0]}{code[1]}", "kind": kind}
+        result = {"cycle": index, "code": "spacer" if code is None else f"{code[0]}{code[1]}", "kind": kind}
         pre_rise = crossing(time, waves["v(pre)"], half, "rise", start + 0.9 * NS)
         pre_fall = crossing(time, waves["v(pre)"], half, "fall", start + 3.4 * NS)
         if code is None:
@@ -299,15 +299,23 @@ def measure_c2_hold(waves, vdd, tstop):
     return {"states": states, "failures": failures}
 
 
-def judge_contention(full, bare):
-    """Fail a DCVSL run whose evaluate or precharge delay grows too much against its bare twin."""
-    reference = {(cycle["code"], cycle["kind"]): cycle for cycle in bare["cycles"] if "delay" in cycle}
+def twins(full, bare):
+    """Measured cycles of a full run, each with the same cycle of its bare run."""
+    reference = {cycle["cycle"]: cycle for cycle in bare["cycles"]}
+    pairs = []
     for cycle in full["cycles"]:
         if "delay" not in cycle:
             continue
-        twin = reference.get((cycle["code"], cycle["kind"]))
-        if twin is None:
-            raise MeasureError(f"{full['run']}: no bare cycle {cycle['code']} {cycle['kind']}")
+        twin = reference.get(cycle["cycle"])
+        if twin is None or (twin["code"], twin["kind"]) != (cycle["code"], cycle["kind"]) or "delay" not in twin:
+            raise MeasureError(f"{full['run']}: no bare twin for cycle {cycle['cycle']}")
+        pairs.append((cycle, twin))
+    return pairs
+
+
+def judge_contention(full, bare):
+    """Fail a DCVSL run whose evaluate or precharge delay grows too much against its bare twin."""
+    for cycle, twin in twins(full, bare):
         for key in ("delay", "precharge"):
             growth = cycle[key] / twin[key] - 1
             cycle[f"push_{key}"] = growth
@@ -484,9 +492,8 @@ def dcvsl_table(records):
                      + [cycle[f"glitch_{rail}"] for cycle in spacer for rail in ("y", "y_n")])
         pushes = ["-", "-"]
         if "bare" in pair:
-            bare = {(c["code"], c["kind"]): c for c in pair["bare"]["cycles"] if "delay" in c}
             for slot, key in enumerate(("delay", "precharge")):
-                pushes[slot] = f"{100 * max(c[key] / bare[(c['code'], c['kind'])][key] - 1 for c in measured):.1f}"
+                pushes[slot] = f"{100 * max(c[key] / b[key] - 1 for c, b in twins(full, pair['bare'])):.1f}"
         rows.append(
             f"| {corner} | {load} | {max(c['delay'] for c in early) * 1e12:.0f} "
             f"| {max(c['delay'] for c in measured if c['kind'] == 'late') * 1e12:.0f} "
@@ -547,11 +554,13 @@ def mismatch_table(records):
                 low += [item["to_low"] for item in measured if "to_low" in item]
                 if "bare" not in pair:
                     continue
-                name = (lambda item: (item["code"], item["kind"])) if key == "cycles" else (lambda item: item["order"])
-                bare = {name(item): item for item in pair["bare"][key] if "delay" in item}
-                pushes += [item["delay"] / bare[name(item)]["delay"] - 1 for item in measured]
-                precharge += [item["precharge"] / bare[name(item)]["precharge"] - 1
-                              for item in measured if "precharge" in item]
+                if key == "cycles":
+                    matched = twins(pair["full"], pair["bare"])
+                    precharge += [item["precharge"] / twin["precharge"] - 1 for item, twin in matched]
+                else:
+                    bare = {item["order"]: item for item in pair["bare"][key]}
+                    matched = [(item, bare[item["order"]]) for item in measured]
+                pushes += [item["delay"] / twin["delay"] - 1 for item, twin in matched]
             figures = [f"{max(slowest) * 1e12:.0f}",
                        f"{100 * max(pushes):.1f}" if pushes else "-",
                        f"{100 * max(precharge):.1f}" if precharge else "-",
@@ -595,6 +604,7 @@ def main():
             except MeasureError as problem:
                 pair["full"]["status"] = "error"
                 pair["full"]["failures"].append(str(problem))
+            (BUILD / pair["full"]["run"] / "result.json").write_text(json.dumps(pair["full"], indent=1))
     BUILD.mkdir(parents=True, exist_ok=True)
     summary = BUILD / f"results-{'-'.join(arguments.plans)}.json"
     summary.write_text(json.dumps(records, indent=1))

@@ -162,12 +162,14 @@ def test_bare_variant_keeps_cross_coupled_keepers():
 
 def contention_pair(evaluate, precharge):
     full = {"run": "full", "failures": [], "cycles": [
-        {"code": "00", "kind": "early", "delay": 100e-12, "precharge": 50e-12},
-        {"code": "01", "kind": "early", "delay": 100e-12 * (1 + evaluate), "precharge": 50e-12 * (1 + precharge)},
-        {"code": "spacer", "kind": "spacer"}]}
+        {"cycle": 0, "code": "10", "kind": "late", "delay": 100e-12, "precharge": 50e-12},
+        {"cycle": 1, "code": "01", "kind": "early", "delay": 100e-12 * (1 + evaluate),
+         "precharge": 50e-12 * (1 + precharge)},
+        {"cycle": 2, "code": "spacer", "kind": "spacer"}]}
     bare = {"run": "bare", "failures": [], "cycles": [
-        {"code": "00", "kind": "early", "delay": 100e-12, "precharge": 50e-12},
-        {"code": "01", "kind": "early", "delay": 100e-12, "precharge": 50e-12}]}
+        {"cycle": 0, "code": "10", "kind": "late", "delay": 100e-12, "precharge": 50e-12},
+        {"cycle": 1, "code": "01", "kind": "early", "delay": 100e-12, "precharge": 50e-12},
+        {"cycle": 2, "code": "spacer", "kind": "spacer"}]}
     return full, bare
 
 
@@ -185,3 +187,13 @@ def test_contention_needs_every_bare_cycle():
     bare["cycles"].pop()
     with pytest.raises(MeasureError):
         run.judge_contention(full, bare)
+
+
+def test_contention_pairs_repeated_codes_by_cycle():
+    full, bare = contention_pair(0.0, 0.0)
+    for record, delay in ((full, 131e-12), (bare, 100e-12)):
+        record["cycles"].append({"cycle": 3, "code": "10", "kind": "late", "delay": delay, "precharge": 50e-12})
+    run.judge_contention(full, bare)
+    assert full["status"] == "fail"
+    assert full["cycles"][0]["push_delay"] == pytest.approx(0.0)
+    assert full["cycles"][3]["push_delay"] == pytest.approx(0.31)

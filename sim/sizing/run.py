@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossing, read_waves, value_at, window_max, window_min  # noqa: E402
+from measure import MeasureError, crossing, read_waves, value_at, window_max, window_min, worst  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
@@ -26,7 +26,7 @@ CORNERS = [
     ("slow", "mos_ss", 1.08, 125),
     ("fast", "mos_ff", 1.32, -40),
 ] + [
-    (f"{skew}", f"mos_{skew}", vdd, temp)
+    (skew, f"mos_{skew}", vdd, temp)
     for skew in ("sf", "fs") for vdd in (1.08, 1.32) for temp in (-40, 125)
 ]
 HOLD_CORNERS = [
@@ -530,8 +530,8 @@ def hold_table(records):
     for record in records:
         if not record["deck"].endswith("_hold") or record["status"] == "error":
             continue
-        low = max((s for s in record["states"] if s["level"] == 0), key=lambda s: s["worst"])
-        high = min((s for s in record["states"] if s["level"] == 1), key=lambda s: s["worst"])
+        low = worst([state for state in record["states"] if state["level"] == 0], "worst")
+        high = worst([state for state in record["states"] if state["level"] == 1], "worst", greatest=False)
         rows.append(f"| {record['deck']} | {corner_label(record)} | {low['node']} {100 * low['worst']:.3f} "
                     f"| {high['node']} {100 * high['worst']:.2f} | {record['status']} |")
     return rows

@@ -184,7 +184,7 @@ def test_contention_limit(evaluate, precharge, fails):
 
 def test_contention_needs_every_bare_cycle():
     full, bare = contention_pair(0.1, 0.1)
-    bare["cycles"].pop()
+    del bare["cycles"][1]
     with pytest.raises(MeasureError):
         run.judge_contention(full, bare)
 

@@ -157,11 +157,13 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - serious
      - The contention, EDCVSL race and charge-sharing rows are also run at the two skewed MOS corners (sf and
        fs), and the C-element cells get contention rows of their own.
-     - Schematic runs in the sizing note; extracted contention row pending (``sow:spec:contention``). The
-       skewed-corner race and charge-sharing rows are pending as ``sow:spec:edcvsl_race`` and
-       ``sow:spec:charge_sharing``.
-
-       .. result of the skewed-corner runs: see doc/sizing.md
+     - Schematic runs of *Device sizing of gu_dcvsl_xor2 and gu_c2_x1* at sf and fs, 1.08 and 1.32 V,
+       -40 and 125 C, with 20 mismatch seeds at the worst points. The weak PMOS always loses to the tree
+       (worst push-out of the evaluate delay 19.2%, 20.6% with mismatch, sf 1.08 V -40 C), the precharge PMOS
+       always wins (9.1%, 10.4% with mismatch, fs 1.08 V -40 C) and the C-element stacks overwrite the
+       keeper at every point (fall push-out up to 42.3%, 44.5% with mismatch, fs 1.08 V -40 C). The same
+       rows on the extracted netlists are pending as ``sow:spec:contention``, ``sow:spec:edcvsl_race``
+       and ``sow:spec:charge_sharing``.
    * - S2
      - DONE_i+1 can be read as the detector on stage i+1's inputs, which are stage i's own outputs. Stage 4
        then precharges once its inputs are spacer and its outputs valid, and with the sink busy for 10 ns its

@@ -168,13 +168,32 @@ def test_size_outside_range_fails(tmp_path, capsys, monkeypatch, cell, device, f
     assert contents(out) == []
 
 
-@pytest.mark.parametrize("device, value", [("MN1", "0.96"), ("MPP1", "1.24")])
-def test_size_at_row_limit_builds(tmp_path, capsys, monkeypatch, device, value):
+@pytest.mark.parametrize("device, value", [("MN1", "0.8"), ("MPP1", "0.75")])
+def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, device, value):
     schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size(device, "w", value))
     out = tmp_path / "gds"
     code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
     assert code == 0, error
     assert contents(out) == ["gu_dcvsl_xor2.gds"]
+
+
+@pytest.mark.parametrize("device, value", [("MN1", "0.815"), ("MPP1", "0.755"), ("MN1", "0.96"), ("MPP1", "1.24")])
+def test_size_past_routing_limit_fails(tmp_path, capsys, monkeypatch, device, value):
+    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size(device, "w", value))
+    out = tmp_path / "gds"
+    code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
+    assert code == 1
+    assert f"gu_dcvsl_xor2: {device} w = {value} leaves no room for the routing levels" in error
+    assert contents(out) == []
+
+
+def test_contacts_reaching_the_foot_wire_fail(tmp_path, capsys, monkeypatch):
+    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size("MN1", "w", "0.805"))
+    out = tmp_path / "gds"
+    code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
+    assert code == 1
+    assert "gu_dcvsl_xor2: the ty contacts at x=" in error and "reach the foot wire" in error
+    assert contents(out) == []
 
 
 def test_size_check_raises_layout_error(monkeypatch, tmp_path):

@@ -1,6 +1,6 @@
 from gudrel import layers
 from gudrel.cells.base import CellPCell, band_pins, rail_strap, sites_for, vertical_pin
-from gudrel.primitives import EDGE_ACTIV, Column, Device, LayoutError, Matrix, Node, frame, snap
+from gudrel.primitives import EDGE_ACTIV, N_BOTTOM, P_TOP, Column, Device, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
 VIA_REACH = RULES["V1_a"] / 2 + RULES["V1_c1"] - 0.08
@@ -131,13 +131,34 @@ def vertical(wiring, net):
     return n[1]
 
 
+def check_levels(sizes):
+    """The channel levels above are fixed, so the widest devices must leave room for their poly contacts."""
+    reach = RULES["Cnt_e"] + RULES["Cnt_a"] / 2
+    limits = {"n": snap(B_LEVEL - reach - N_BOTTOM), "p": snap(P_TOP - Y_LEVEL - reach)}
+    for name, (w, _) in sizes.items():
+        kind = "n" if name.startswith("MN") else "p"
+        if w > limits[kind] + 1e-9:
+            raise LayoutError(f"{NAME}: {name} w = {w} leaves no room for the routing levels (at most {limits[kind]})")
+
+
+def check_strips(wiring):
+    """Contact strips under the foot wire must stay clear of it."""
+    ceiling = FOOT - RULES["M1_a"] / 2 - RULES["M1_b"]
+    for net, strips in wiring.geometry["contacts"].items():
+        for row, x, bottom, top in strips:
+            if row == "n" and net != "foot" and top > ceiling + 1e-9:
+                raise LayoutError(f"{NAME}: the {net} contacts at x={x:.3f} reach the foot wire")
+
+
 def draw(drawer, sizes):
+    check_levels(sizes)
     matrix = Matrix(columns(sizes))
     width = matrix.place(EDGE_ACTIV)
     _, cell_width = sites_for(width + EDGE_ACTIV)
     frame(drawer, cell_width)
     geometry = matrix.draw(drawer)
     wiring = Wiring(drawer, geometry)
+    check_strips(wiring)
 
     # SUPPLIES
     for strip in wiring.strips("VSS"):
@@ -146,8 +167,8 @@ def draw(drawer, sizes):
         rail_strap(drawer, strip[1], strip[2] + 0.08, "VDD")
 
     # STATICIZERS
-    for rail, inverted, inverter, feedback, side in (("Y", "ys", ("MSN1", "MSP1"), ("MWN1", "MWP1"), "left"),
-                                                    ("Y_N", "yns", ("MSN2", "MSP2"), ("MWN2", "MWP2"), "right")):
+    for rail, inverted, inverter, feedback in (("Y", "ys", ("MSN1", "MSP1"), ("MWN1", "MWP1")),
+                                              ("Y_N", "yns", ("MSN2", "MSP2"), ("MWN2", "MWP2"))):
         x_rail = vertical(wiring, rail)
         x_inverted = vertical(wiring, inverted)
         x_inverter = wiring.join(*inverter)

@@ -18,8 +18,10 @@ CQ q 0 @CLOAD@
 set wr_singlescale
 set wr_vecnames
 tran 1p @TSTOP@ 0 2p
-* Second measurement of the first rising output for the runner's cross-check
+* SECOND MEASUREMENTS FOR THE RUNNER'S CROSS-CHECKS
+* First order: A then B, so B is the last input on both edges
 meas tran check_delay trig v(b) val=@HALF@ rise=1 targ v(q) val=@HALF@ rise=1
+meas tran check_fall trig v(b) val=@HALF@ fall=1 targ v(q) val=@HALF@ fall=1
 wrdata wave.txt v(a) v(b) v(q) v(xdut.qn)
 quit
 .endc

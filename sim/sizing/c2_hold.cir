@@ -27,6 +27,16 @@ CQ0B q0b 0 @CLOAD@
 set wr_singlescale
 set wr_vecnames
 tran 10p @TSTOP@ 0 @TMAX@
+* SECOND MEASUREMENTS FOR THE RUNNER'S CROSS-CHECKS
+* Worst level of each node from 3 ns, and its value at 3 ns because the step there can be long
+foreach node q0a q0b xq1a.qn xq1b.qn
+  meas tran low_$node max v($node) from=3n to=@TSTOP@
+  meas tran start_$node find v($node) at=3n
+end
+foreach node q1a q1b xq0a.qn xq0b.qn
+  meas tran high_$node min v($node) from=3n to=@TSTOP@
+  meas tran start_$node find v($node) at=3n
+end
 wrdata wave.txt v(q1a) v(q1b) v(q0a) v(q0b) v(xq1a.qn) v(xq1b.qn) v(xq0a.qn) v(xq0b.qn)
 quit
 .endc

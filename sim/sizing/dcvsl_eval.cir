@@ -26,8 +26,18 @@ CYNB ynb 0 5f
 set wr_singlescale
 set wr_vecnames
 tran 1p @TSTOP@ 0 2p
-* Second measurement of the first cycle for the runner's cross-check
+* SECOND MEASUREMENTS FOR THE RUNNER'S CROSS-CHECKS
+let tenth = 0.1 * @VDD@
+let ninety = 0.9 * @VDD@
+* First cycle, A=0 B=0 early: Y falls after PRE rises and comes back after PRE falls
 meas tran check_delay trig v(pre) val=@HALF@ rise=1 targ v(y) val=@HALF@ fall=1
+meas tran check_low trig v(pre) val=@HALF@ rise=1 targ v(y) val=$&tenth fall=1
+meas tran check_precharge trig v(pre) val=@HALF@ fall=1 targ v(y) val=@HALF@ rise=1
+meas tran check_high trig v(pre) val=@HALF@ fall=1 targ v(y) val=$&ninety rise=1
+* Sixth cycle from 25 ns, A=0 B=0 late: data at 26.3 ns, Y falls, Y_N stays high
+meas tran check_data trig v(b_n) val=@HALF@ td=26n rise=1 targ v(y) val=@HALF@ td=26n fall=1
+meas tran check_dip min v(y_n) from=26n to=27.5n
+meas tran check_glitch max v(ynb) from=26n to=27.5n
 wrdata wave.txt v(pre) v(a) v(a_n) v(b) v(b_n) v(y) v(y_n) v(yb) v(ynb)
 quit
 .endc

@@ -49,6 +49,17 @@ CSPN cspyn 0 @CRAIL@
 set wr_singlescale
 set wr_vecnames
 tran 10p @TSTOP@ 0 @TMAX@
+* SECOND MEASUREMENTS FOR THE RUNNER'S CROSS-CHECKS
+* Worst level of each node from 5 ns, and its value at 5 ns because the step there can be long
+* Y is low on codes 00 and 11, Y_N on 01 and 10, and the spacer instance keeps both rails high
+foreach node c00y c01yn c10yn c11y c00ynb c01yb c10yb c11ynb cspyb cspynb
+  meas tran low_$node max v($node) from=5n to=@TSTOP@
+  meas tran start_$node find v($node) at=5n
+end
+foreach node c00yn c01y c10y c11yn c00yb c01ynb c10ynb c11yb cspy cspyn
+  meas tran high_$node min v($node) from=5n to=@TSTOP@
+  meas tran start_$node find v($node) at=5n
+end
 wrdata wave.txt v(pre) v(c00y) v(c00yn) v(c01y) v(c01yn) v(c10y) v(c10yn) v(c11y) v(c11yn) v(cspy) v(cspyn) v(c00yb) v(c00ynb) v(c01yb) v(c01ynb) v(c10yb) v(c10ynb) v(c11yb) v(c11ynb) v(cspyb) v(cspynb)
 quit
 .endc

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -313,15 +314,126 @@ def twins(full, bare):
     return pairs
 
 
+def pushouts(full, bare):
+    """Growth of the evaluate and precharge delays of each measured cycle over its bare twin."""
+    return [(cycle, {key: cycle[key] / twin[key] - 1 for key in ("delay", "precharge")})
+            for cycle, twin in twins(full, bare)]
+
+
+def c2_pushouts(full, bare):
+    """Growth of each C-element delay over the same input order of the bare twin."""
+    reference = {edge["order"]: edge["delay"] for edge in bare["edges"]}
+    growth = {}
+    for edge in full["edges"]:
+        if edge["order"] not in reference:
+            raise MeasureError(f"{full['run']}: no bare twin for {edge['order']}")
+        growth[edge["order"]] = edge["delay"] / reference[edge["order"]] - 1
+    return growth
+
+
 def judge_contention(full, bare):
     """Fail a DCVSL run whose evaluate or precharge delay grows too much against its bare twin."""
-    for cycle, twin in twins(full, bare):
+    for cycle, growth in pushouts(full, bare):
         for key in ("delay", "precharge"):
-            growth = cycle[key] / twin[key] - 1
-            cycle[f"push_{key}"] = growth
-            if growth > LIMITS["pushout"]:
-                full["failures"].append(f"{cycle['code']} {cycle['kind']}: {key} grows {100 * growth:.1f}%")
+            cycle[f"push_{key}"] = growth[key]
+            if growth[key] > LIMITS["pushout"]:
+                full["failures"].append(f"{cycle['code']} {cycle['kind']}: {key} grows {100 * growth[key]:.1f}%")
     full["status"] = "fail" if full["failures"] else "pass"
+
+
+# CROSS-CHECKS
+# Every deck measures some figures a second time with ngspice's own meas, from the same run.
+# Levels are fractions of VDD. The level floor allows for the seven digits that meas prints.
+TOLERANCE = {"time": (0.02, 1e-12), "level": (0.0, 2e-6), "push": (0.0, 0.002)}
+DCVSL_EVAL_MEASURES = ("check_delay", "check_low", "check_precharge", "check_high",
+                       "check_data", "check_dip", "check_glitch")
+C2_EVAL_MEASURES = ("check_delay", "check_fall")
+
+
+def deck_measures(log, names):
+    """Values printed by the deck's meas lines; each name must appear once, with a finite number."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise RunError(f"deck measurement {name} {'repeated' if found else 'missing'}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise RunError(f"deck measurement {name} reads {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise RunError(f"deck measurement {name} reads {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def agree(what, figure, second, kind):
+    relative, absolute = TOLERANCE[kind]
+    if not abs(figure - second) <= max(absolute, relative * abs(second)):
+        raise RunError(f"{what} {figure:.6g} disagrees with deck meas {second:.6g}")
+    return {"figure": what, "runner": figure, "deck": second}
+
+
+def cross_check_dcvsl_eval(record, measures, vdd):
+    """Cycle 0 and cycle 5 (code 00, early and late) against the deck's meas lines."""
+    cycles = record["cycles"]
+    if len(cycles) < 6 or [(cycles[index]["code"], cycles[index]["kind"]) for index in (0, 5)] != [
+            ("00", "early"), ("00", "late")]:
+        raise RunError("deck meas lines expect code 00 early in cycle 0 and late in cycle 5")
+    first, late = cycles[0], cycles[5]
+    return [agree("evaluate delay", first["delay"], measures["check_delay"], "time"),
+            agree("time to 10%", first["to_low"], measures["check_low"], "time"),
+            agree("precharge delay", first["precharge"], measures["check_precharge"], "time"),
+            agree("time to 90%", first["to_high"], measures["check_high"], "time"),
+            agree("data delay", late["delay"], measures["check_data"], "time"),
+            agree("dip", late["dip"], 1 - measures["check_dip"] / vdd, "level"),
+            agree("glitch", late["glitch"], measures["check_glitch"] / vdd, "level")]
+
+
+def cross_check_c2_eval(record, measures):
+    """Both output edges of the first input order (B last) against the deck's meas lines."""
+    delays = {edge["order"]: edge["delay"] for edge in record["edges"]}
+    if not {"b last rise", "b last fall"} <= set(delays):
+        raise RunError("deck meas lines expect B last on the first rise and fall")
+    return [agree("rise delay", delays["b last rise"], measures["check_delay"], "time"),
+            agree("fall delay", delays["b last fall"], measures["check_fall"], "time")]
+
+
+def cross_check_hold(record, log, vdd):
+    """Worst level of every held node against the deck's meas lines, which name the level held."""
+    names = []
+    for state in record["states"]:
+        names += [f"{'high' if state['level'] else 'low'}_{state['node']}", f"start_{state['node']}"]
+    measures = deck_measures(log, names)
+    checks = []
+    for state in record["states"]:
+        node = state["node"]
+        if state["level"]:
+            second = min(measures[f"high_{node}"], measures[f"start_{node}"])
+        else:
+            second = max(measures[f"low_{node}"], measures[f"start_{node}"])
+        checks.append(agree(f"{node} worst level", state["worst"], second / vdd, "level"))
+    return checks
+
+
+def cross_check_pushout(full, bare):
+    """Push-out of the first cycle or input order again, from each twin's own deck meas."""
+    if "second" not in full or "second" not in bare:
+        raise RunError(f"{full['run']}: push-out check needs the deck meas of both twins")
+    if full["deck"] == "dcvsl_eval":
+        growth = pushouts(full, bare)
+        if not growth or growth[0][0]["cycle"] != 0:
+            raise RunError(f"{full['run']}: no push-out for cycle 0")
+        figures = [("evaluate push-out", growth[0][1]["delay"], "check_delay"),
+                   ("precharge push-out", growth[0][1]["precharge"], "check_precharge")]
+    else:
+        growth = c2_pushouts(full, bare)
+        if not {"b last rise", "b last fall"} <= set(growth):
+            raise RunError(f"{full['run']}: no push-out for B last")
+        figures = [("rise push-out", growth["b last rise"], "check_delay"),
+                   ("fall push-out", growth["b last fall"], "check_fall")]
+    return [agree(what, figure, full["second"][name] / bare["second"][name] - 1, "push")
+            for what, figure, name in figures]
 
 
 # RUNS
@@ -415,16 +527,14 @@ def execute(run):
         else:
             record.update(measure_c2_hold(waves, vdd, tstop))
 
-        if run["deck"].endswith("_eval"):
-            # The deck's own meas must agree with the first measured delay
-            match = re.search(r"check_delay\s*=\s*([-+0-9.eE]+)", log)
-            if not match:
-                raise RunError("deck measurement check_delay missing")
-            own = float(match.group(1))
-            first = record["cycles"][0]["delay"] if "cycles" in record else record["edges"][0]["delay"]
-            record["check_delay"] = own
-            if abs(own - first) > max(1e-12, 0.02 * first):
-                raise RunError(f"delay {first:.4g} disagrees with deck meas {own:.4g}")
+        if run["deck"] == "dcvsl_eval":
+            record["second"] = deck_measures(log, DCVSL_EVAL_MEASURES)
+            record["cross_checks"] = cross_check_dcvsl_eval(record, record["second"], vdd)
+        elif run["deck"] == "c2_eval":
+            record["second"] = deck_measures(log, C2_EVAL_MEASURES)
+            record["cross_checks"] = cross_check_c2_eval(record, record["second"])
+        else:
+            record["cross_checks"] = cross_check_hold(record, log, vdd)
         record["status"] = "fail" if record["failures"] else "pass"
     except (RunError, MeasureError, OSError, subprocess.TimeoutExpired) as problem:
         record["status"] = "error"
@@ -492,8 +602,9 @@ def dcvsl_table(records):
                      + [cycle[f"glitch_{rail}"] for cycle in spacer for rail in ("y", "y_n")])
         pushes = ["-", "-"]
         if "bare" in pair:
+            growth = [values for _, values in pushouts(full, pair["bare"])]
             for slot, key in enumerate(("delay", "precharge")):
-                pushes[slot] = f"{100 * max(c[key] / b[key] - 1 for c, b in twins(full, pair['bare'])):.1f}"
+                pushes[slot] = f"{100 * max(values[key] for values in growth):.1f}"
         rows.append(
             f"| {corner} | {load} | {max(c['delay'] for c in early) * 1e12:.0f} "
             f"| {max(c['delay'] for c in measured if c['kind'] == 'late') * 1e12:.0f} "
@@ -514,12 +625,10 @@ def c2_table(records):
         for edge in ("rise", "fall"):
             edges = [e for e in full["edges"] if e["order"].endswith(edge)]
             figures.append(f"{max(e['delay'] for e in edges) * 1e12:.0f}")
+        growth = c2_pushouts(full, pair["bare"]) if "bare" in pair else {}
         for edge in ("rise", "fall"):
-            if "bare" not in pair:
-                figures.append("-")
-                continue
-            bare = {e["order"]: e["delay"] for e in pair["bare"]["edges"]}
-            figures.append(f"{100 * max(e['delay'] / bare[e['order']] - 1 for e in full['edges'] if e['order'].endswith(edge)):.1f}")
+            values = [value for order, value in growth.items() if order.endswith(edge)]
+            figures.append(f"{100 * max(values):.1f}" if values else "-")
         rows.append(f"| {corner} | {load} | {' | '.join(figures)} | {full['status']} |")
     return rows
 
@@ -555,12 +664,11 @@ def mismatch_table(records):
                 if "bare" not in pair:
                     continue
                 if key == "cycles":
-                    matched = twins(pair["full"], pair["bare"])
-                    precharge += [item["precharge"] / twin["precharge"] - 1 for item, twin in matched]
+                    growth = [values for _, values in pushouts(pair["full"], pair["bare"])]
+                    pushes += [values["delay"] for values in growth]
+                    precharge += [values["precharge"] for values in growth]
                 else:
-                    bare = {item["order"]: item for item in pair["bare"][key]}
-                    matched = [(item, bare[item["order"]]) for item in measured]
-                pushes += [item["delay"] / twin["delay"] - 1 for item, twin in matched]
+                    pushes += list(c2_pushouts(pair["full"], pair["bare"]).values())
             figures = [f"{max(slowest) * 1e12:.0f}",
                        f"{100 * max(pushes):.1f}" if pushes else "-",
                        f"{100 * max(precharge):.1f}" if precharge else "-",
@@ -597,14 +705,19 @@ def main():
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         records = list(pool.map(execute, runs))
-    for (corner, load, seed), pair in pair_up(records, "dcvsl_eval").items():
-        if "full" in pair and "bare" in pair:
+    for deck in ("dcvsl_eval", "c2_eval"):
+        for pair in pair_up(records, deck).values():
+            if "full" not in pair or "bare" not in pair:
+                continue
+            full = pair["full"]
             try:
-                judge_contention(pair["full"], pair["bare"])
-            except MeasureError as problem:
-                pair["full"]["status"] = "error"
-                pair["full"]["failures"].append(str(problem))
-            (BUILD / pair["full"]["run"] / "result.json").write_text(json.dumps(pair["full"], indent=1))
+                if deck == "dcvsl_eval":
+                    judge_contention(full, pair["bare"])
+                full["cross_checks"] += cross_check_pushout(full, pair["bare"])
+            except (MeasureError, RunError) as problem:
+                full["status"] = "error"
+                full["failures"].append(str(problem))
+            (BUILD / full["run"] / "result.json").write_text(json.dumps(full, indent=1))
     BUILD.mkdir(parents=True, exist_ok=True)
     summary = BUILD / f"results-{'-'.join(arguments.plans)}.json"
     summary.write_text(json.dumps(records, indent=1))

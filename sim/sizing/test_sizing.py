@@ -197,3 +197,226 @@ def test_contention_pairs_repeated_codes_by_cycle():
     assert full["status"] == "fail"
     assert full["cycles"][0]["push_delay"] == pytest.approx(0.0)
     assert full["cycles"][3]["push_delay"] == pytest.approx(0.31)
+
+
+# CROSS-CHECKS AGAINST THE DECK'S OWN MEAS
+
+PS = 1e-12
+
+DCVSL_SECOND = {"check_delay": 112.9149 * PS, "check_low": 249.0623 * PS, "check_precharge": 59.94654 * PS,
+                "check_high": 152.4747 * PS, "check_data": 116.6297 * PS, "check_dip": 1.091313,
+                "check_glitch": 1.559609e-3}
+
+
+def meas_log(values):
+    lines = ["No. of Data Rows : 20231"]
+    lines += [f"{name:<20}=  {value:.6e} targ=  1.137915e-09 trig=  1.025000e-09" for name, value in values.items()]
+    return "\n".join(lines + ["ngspice-45 done"])
+
+
+def dcvsl_record():
+    cycles = []
+    for index, (code, kind) in enumerate(run.DCVSL_CYCLES):
+        cycle = {"cycle": index, "code": "spacer" if code is None else f"{code[0]}{code[1]}", "kind": kind}
+        if code is not None:
+            cycle.update(delay=110 * PS, to_low=250 * PS, precharge=60 * PS, to_high=150 * PS, dip=0.06,
+                         glitch=0.0013)
+        cycles.append(cycle)
+    cycles[0].update(delay=112.91486 * PS, to_low=249.06225 * PS, precharge=59.946536 * PS, to_high=152.47473 * PS)
+    cycles[5].update(delay=116.62971 * PS, dip=0.0905723, glitch=0.00129967435)
+    return {"run": "full", "cycles": cycles, "failures": []}
+
+
+def dcvsl_check(record, values=DCVSL_SECOND):
+    measures = run.deck_measures(meas_log(values), run.DCVSL_EVAL_MEASURES)
+    return run.cross_check_dcvsl_eval(record, measures, 1.2)
+
+
+def test_deck_measures_read_the_meas_lines():
+    log = meas_log({"check_lowish": 1.0, "check_low": 249.0623 * PS}) + "\ncheck_dip = 1.091313e+00 at= 2.6e-08"
+    values = run.deck_measures(log, ["check_low", "check_dip"])
+    assert values == {"check_low": pytest.approx(249.0623 * PS), "check_dip": pytest.approx(1.091313)}
+
+
+@pytest.mark.parametrize("log", [
+    "check_dip = 1.09\ncheck_dip = 1.09",
+    "check_low = 2e-10",
+    "check_dip = failed",
+    "check_dip = nan",
+    "check_dip = -",
+    "",
+])
+def test_deck_measures_missing_repeated_or_garbled_fail(log):
+    with pytest.raises(run.RunError):
+        run.deck_measures(log, ["check_dip"])
+
+
+@pytest.mark.parametrize("kind, second, inside, outside", [
+    ("time", 100 * PS, 101.9 * PS, 102.1 * PS),
+    ("time", 40 * PS, 40.9 * PS, 41.1 * PS),
+    ("level", 0.0906, 0.0906 + 1.9e-6, 0.0906 + 2.1e-6),
+    ("push", 0.130, 0.1319, 0.1321),
+])
+def test_agreement_just_inside_and_past_tolerance(kind, second, inside, outside):
+    run.agree("figure", inside, second, kind)
+    run.agree("figure", 2 * second - inside, second, kind)
+    for figure in (outside, 2 * second - outside, float("nan")):
+        with pytest.raises(run.RunError):
+            run.agree("figure", figure, second, kind)
+
+
+def test_dcvsl_cross_check_passes_on_agreement():
+    checks = dcvsl_check(dcvsl_record())
+    assert [check["figure"] for check in checks] == [
+        "evaluate delay", "time to 10%", "precharge delay", "time to 90%", "data delay", "dip", "glitch"]
+
+
+@pytest.mark.parametrize("cycle, key, value", [
+    (0, "to_low", 2 * 249.06225 * PS),        # factor of 2
+    (0, "to_low", 112.91486 * PS),            # 50% in place of 10%
+    (0, "precharge", 112.91486 * PS),         # falling edge in place of the rising one
+    (0, "to_high", 249.06225 * PS),           # 10% on the falling edge in place of 90% on the rising one
+    (5, "delay", 2 * 116.62971 * PS),
+    (5, "dip", 2 * 0.0905723),
+    (5, "dip", 1.0),                          # minimum of the falling rail
+    (5, "glitch", 1.0),                       # inverter on the falling rail
+    (5, "glitch", 2 * 0.00129967435),
+])
+def test_dcvsl_cross_check_catches(cycle, key, value):
+    record = dcvsl_record()
+    record["cycles"][cycle][key] = value
+    with pytest.raises(run.RunError):
+        dcvsl_check(record)
+
+
+def test_dcvsl_cross_check_needs_every_meas_and_the_expected_cycles():
+    values = dict(DCVSL_SECOND)
+    del values["check_glitch"]
+    with pytest.raises(run.RunError):
+        dcvsl_check(dcvsl_record(), values)
+    record = dcvsl_record()
+    record["cycles"][5]["code"] = "10"
+    with pytest.raises(run.RunError):
+        dcvsl_check(record)
+    record["cycles"] = record["cycles"][:5]
+    with pytest.raises(run.RunError):
+        dcvsl_check(record)
+
+
+def c2_record(rise=93.8693 * PS, fall=111.29846 * PS):
+    edges = [{"order": f"{last} last {edge}", "delay": 100 * PS}
+             for _, last in run.C2_ORDERS for edge in ("rise", "fall")]
+    edges[0]["delay"], edges[1]["delay"] = rise, fall
+    return {"run": "full", "deck": "c2_eval", "edges": edges, "failures": []}
+
+
+C2_SECOND = {"check_delay": 93.8693 * PS, "check_fall": 111.2985 * PS}
+
+
+@pytest.mark.parametrize("rise, fall, good", [
+    (93.8693 * PS, 111.29846 * PS, True),
+    (111.29846 * PS, 93.8693 * PS, False),    # edges swapped
+    (93.8693 * PS, 2 * 111.29846 * PS, False),
+])
+def test_c2_cross_check(rise, fall, good):
+    measures = run.deck_measures(meas_log(C2_SECOND), run.C2_EVAL_MEASURES)
+    if good:
+        assert len(run.cross_check_c2_eval(c2_record(rise, fall), measures)) == 2
+    else:
+        with pytest.raises(run.RunError):
+            run.cross_check_c2_eval(c2_record(rise, fall), measures)
+
+
+def test_c2_cross_check_needs_the_first_order():
+    record = c2_record()
+    record["edges"] = record["edges"][2:]
+    with pytest.raises(run.RunError):
+        run.cross_check_c2_eval(record, C2_SECOND)
+
+
+# Held low: the worst level (a maximum) is 2.572 mV, here either inside the window or at its start
+HOLD_LOW = {"low_xq1b.qn": 1.840247e-3, "start_xq1b.qn": 2.572145e-3}
+HOLD_HIGH = {"high_q1b": 1.199967, "start_q1b": 1.199980}
+
+
+def hold_record(low=2.572145e-3 / 1.2, high=1.199967 / 1.2, low_level=0):
+    return {"run": "hold", "failures": [], "states": [
+        {"node": "xq1b.qn", "level": low_level, "worst": low},
+        {"node": "q1b", "level": 1, "worst": high}]}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_hold_cross_check_takes_the_worse_of_window_and_start(swap):
+    values = {**HOLD_LOW, **HOLD_HIGH}
+    if swap:
+        values = dict(zip(values, [values[name] for name in ("start_xq1b.qn", "low_xq1b.qn", "start_q1b", "high_q1b")]))
+    checks = run.cross_check_hold(hold_record(), meas_log(values), 1.2)
+    assert [check["figure"] for check in checks] == ["xq1b.qn worst level", "q1b worst level"]
+
+
+@pytest.mark.parametrize("record", [
+    hold_record(low=1.840247e-3 / 1.2),        # window start left out
+    hold_record(low=2 * 2.572145e-3 / 1.2),
+    hold_record(high=1 - 2 * (1 - 1.199967 / 1.2)),
+    hold_record(high=1.199980 / 1.2),          # best level in place of the worst
+    hold_record(low_level=1),                  # rail swapped, so no meas of that name
+])
+def test_hold_cross_check_catches(record):
+    with pytest.raises(run.RunError):
+        run.cross_check_hold(record, meas_log({**HOLD_LOW, **HOLD_HIGH}), 1.2)
+
+
+def test_hold_cross_check_needs_the_start_value():
+    values = {**HOLD_LOW, **HOLD_HIGH}
+    del values["start_q1b"]
+    with pytest.raises(run.RunError):
+        run.cross_check_hold(hold_record(), meas_log(values), 1.2)
+
+
+def pushout_pair(full_rise=1.098, full_fall=1.2):
+    full, bare = c2_record(100 * PS * full_rise, 100 * PS * full_fall), c2_record(100 * PS, 100 * PS)
+    full["second"] = {"check_delay": 109.8 * PS, "check_fall": 120 * PS}
+    bare["second"] = {"check_delay": 100 * PS, "check_fall": 100 * PS}
+    return full, bare
+
+
+@pytest.mark.parametrize("rise, fall, good", [
+    (1.098, 1.2, True),
+    (1.098 + 0.0019, 1.2 - 0.0019, True),
+    (1.098 + 0.0021, 1.2, False),
+    (1.098, 1.4, False),                       # factor of 2
+    (1.2, 1.098, False),                       # edges swapped
+    (1 / 1.098, 1.2, False),                   # bare over full
+])
+def test_pushout_cross_check(rise, fall, good):
+    full, bare = pushout_pair(rise, fall)
+    if good:
+        assert len(run.cross_check_pushout(full, bare)) == 2
+    else:
+        with pytest.raises(run.RunError):
+            run.cross_check_pushout(full, bare)
+
+
+def test_dcvsl_pushout_cross_check():
+    full, bare = dcvsl_record(), dcvsl_record()
+    full["deck"] = bare["deck"] = "dcvsl_eval"
+    for record in (full, bare):
+        record["second"] = {"check_delay": record["cycles"][0]["delay"],
+                            "check_precharge": record["cycles"][0]["precharge"]}
+    full["cycles"][0]["delay"] = full["second"]["check_delay"] = 1.13 * bare["cycles"][0]["delay"]
+    assert [check["deck"] for check in run.cross_check_pushout(full, bare)] == [pytest.approx(0.13),
+                                                                                pytest.approx(0.0)]
+    full["cycles"][0]["precharge"] *= 1.1
+    with pytest.raises(run.RunError):
+        run.cross_check_pushout(full, bare)
+
+
+def test_pushout_cross_check_needs_both_twins():
+    full, bare = pushout_pair()
+    del bare["second"]
+    with pytest.raises(run.RunError):
+        run.cross_check_pushout(full, bare)
+    full, bare = pushout_pair()
+    bare["edges"] = bare["edges"][1:]
+    with pytest.raises(MeasureError):
+        run.cross_check_pushout(full, bare)

@@ -56,7 +56,7 @@ The decks are `sim/sizing/dcvsl_eval.cir`, `dcvsl_hold.cir`, `c2_eval.cir` and `
 - runs `ngspice -b` single-threaded in its own folder
 - measures from the waveform file
 
-The folder is `build/sizing/DECK-CORNER-SUPPLY-TEMP-LOAD-VARIANT`, with `-seedN` for mismatch runs (for example `dcvsl_eval-sf-1.08V--40C-light-full`). Every row below names its corner, supply, temperature and load, and so names its run. In every evaluate run, ngspice also measures the first delay itself with `meas`. The runner fails if the two values differ by more than 2% (or 1 ps), or if any run has an error, a missing crossing or a missed limit.
+The folder is `build/sizing/DECK-CORNER-SUPPLY-TEMP-LOAD-VARIANT`, with `-seedN` for mismatch runs (for example `dcvsl_eval-sf-1.08V--40C-light-full`). Every row below names its corner, supply, temperature and load, and so names its run. Each deck also measures its figures a second time with `meas` (see Second measurements). The runner fails if any run has an error, a missing crossing, a missed limit or a second measurement that disagrees.
 
 ```
 $PYTHON_EXE sim/sizing/run.py dcvsl c2 hold mismatch --jobs 6
@@ -148,7 +148,7 @@ Each figure is the worst over the codes in its run, and every run passed. The sk
 
 - The staticizer's weak PMOS loses to the four-high tree everywhere. Its worst case is sf 1.08 V -40 C at the light load, with 19.2% push-out, and the rail reaches 10% of VDD 354 ps after PRE.
 - The precharge PMOS beats the weak NMOS everywhere. Its worst case is fs 1.08 V -40 C at fo4, with 9.1% push-out.
-- The largest dip is 10.0% of VDD (fs 1.32 V -40 C, light). The glitch at the kit inverter output never exceeds 0.2% of VDD.
+- The largest dip is 10.0% of VDD (fs 1.32 V -40 C, light). The glitch at the kit inverter output never exceeds 0.2% of VDD. In every nominal run it is within 1% of the glitch in the spacer cycle, so it comes from the PRE edge lifting the rail above VDD and not from the dip.
 
 ### Mismatch
 
@@ -165,7 +165,7 @@ The kit's mismatch libraries (`mos_sf_mismatch`, `mos_fs_mismatch`) apply their 
 
 ### Retention
 
-The hold decks run 100 us at 125 C with PRE high. The DCVSL deck has one instance per code and one left at spacer, each with the wire load. The inputs go to spacer one pair at a time after evaluation. The C-element deck holds Q high and Q low, each after A or B alone has changed, with the light load. Each figure is the worst level over 5 ns to 100 us for the nodes named in the row, as a share of VDD. The rails and Q stay driven by conducting devices, and their levels settle within the first nanoseconds and stay there.
+The hold decks run 100 us at 125 C with PRE high. The DCVSL deck has one instance per code and one left at spacer, each with the wire load. The inputs go to spacer one pair at a time after evaluation. The C-element deck holds Q high and Q low, each after A or B alone has changed, with the light load. Each figure is the worst level of the nodes named in the row, as a share of VDD, over 5 ns (DCVSL) or 3 ns (C-element) to 100 us. The rails and Q stay driven by conducting devices, and their levels settle within the first nanoseconds and stay there.
 
 | Deck | Corner | Worst low node (% VDD) | Worst high node (% VDD) |
 |---|---|---|---|
@@ -185,6 +185,8 @@ The hold decks run 100 us at 125 C with PRE high. The DCVSL deck has one instanc
 | c2_hold | fs 1.32 V 125 C | xq1b.qn 0.161 | xq0b.qn 99.83 |
 
 Node names are the deck's own. For example, c01yn is Y_N of the instance with code A=0, B=1, cspy is Y of the spacer instance, and a trailing b marks the kit inverter output on that rail.
+
+The C-element's worst low node is qn at the start of its window, 1 ns after the input edge, where it is still settling. The simulator's step there is about 0.5 ns and the figure is interpolated across it, so it is an upper bound. At 100 us the same node is at 0.007% of VDD (typ).
 
 ### C-element
 
@@ -216,6 +218,33 @@ Q delay is from the 50% point of the last input to the 50% point of Q. Each figu
 | fs 1.32 V 125 C | fo4 | 125 | 132 | 11.1 | 24.1 |
 
 The stacks overwrite the keeper at every corner and in every mismatch seed.
+
+## Second measurements
+
+Every kind of figure above is measured a second time in the same ngspice run by `meas` lines in the deck, and the runner compares the two in every run. A disagreement makes the run an error. The tolerances are 2% (at least 1 ps) for times, 2 uV per volt of VDD for levels and 0.2 percentage points for push-out. The level tolerance allows for the seven digits that `meas` prints. Each tolerance catches a factor of 2, a swapped edge or a swapped rail at the points below, and the sizing tests try each of these against the comparison.
+
+Each check is taken on one cycle or input order, while the tables above give the worst over all of them. Push-out is checked from the `meas` delays of the full run and its bare twin.
+
+| Figure | Deck measurement | Point | Runner | `meas` |
+|---|---|---|---|---|
+| Evaluate delay | PRE rise to Y fall, code 00 early (cycle 0) | typ 1.20 V 25 C, light | 112.91 ps | 112.91 ps |
+| Data delay | B_N rise to Y fall, code 00 late (cycle 5) | typ 1.20 V 25 C, light | 116.63 ps | 116.63 ps |
+| To 10% | PRE rise to Y at 10% of VDD, cycle 0 | typ 1.20 V 25 C, light | 249.06 ps | 249.06 ps |
+| Dip | minimum of Y_N, cycle 5, 1.0 to 2.5 ns into the cycle | typ 1.20 V 25 C, light | 9.057% | 9.057% |
+| Glitch | maximum of the kit inverter output on Y_N, same window | typ 1.20 V 25 C, light | 0.130% | 0.130% |
+| Precharge | PRE fall to Y rise, cycle 0 | typ 1.20 V 25 C, light | 59.95 ps | 59.95 ps |
+| To 90% | PRE fall to Y at 90% of VDD, cycle 0 | typ 1.20 V 25 C, light | 152.47 ps | 152.47 ps |
+| Push-out eval | evaluate delay of both twins, cycle 0 | typ 1.20 V 25 C, light | 13.00% | 13.00% |
+| Push-out precharge | precharge delay of both twins, cycle 0 | fs 1.08 V -40 C, fo4 | 9.12% | 9.12% |
+| C-element rise | B rise to Q rise, A first | typ 1.20 V 25 C, light | 93.87 ps | 93.87 ps |
+| C-element fall | B fall to Q fall, A first | typ 1.20 V 25 C, light | 111.30 ps | 111.30 ps |
+| C-element push-out | rise and fall delays of both twins, A first | typ 1.20 V 25 C, light | 9.81%, 20.02% | 9.81%, 20.02% |
+| DCVSL retention | every node from 5 ns, named low or high in the deck | typ 1.20 V 125 C | c00y 0.0197%, cspy 99.975% | c00y 0.0197%, cspy 99.975% |
+| C-element retention | every node from 3 ns, named low or high in the deck | typ 1.20 V 125 C | xq1b.qn 0.2143%, xq0b.qn 99.838% | xq1b.qn 0.2143%, xq0b.qn 99.838% |
+
+The hold decks give the level that each node must hold in the name of its `meas`, so a swapped rail in the runner finds no matching measurement. The `meas` minimum and maximum only look at samples inside the window, while the runner interpolates the window ends. Because the step at the start of a hold window can be 0.5 ns, the hold decks also take each node's value at the start. Without it, the C-element's worst low at typ read 0.153% against the runner's 0.214%.
+
+We repeated the 124 nominal runs (dcvsl, c2 and hold) with these checks in 284 s on four workers. Every check passed and every table row came out unchanged. The mismatch runs were not repeated.
 
 ## Open points
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 Every Gudrel stage is precharged and evaluated by a Muller pipeline controller and timed by completion
-detection, so most faults found in the plan lose, double or corrupt tokens rather than slow them down.
+detection, so most faults found in the architecture lose, double or corrupt tokens rather than slow them down.
 Rows 1 to 14 are the findings of *Design review of the architecture*, and rows S1 to S4 are the cases of
 *Cases from a second review of the plan*. The design was changed for every one of them.
 
@@ -19,7 +19,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - Test or run
    * - 1
      - gu_edcvsl_xor2 sees spacer at PRE rising. Y_N then falls by itself (146 ps at typ, 226 ps at slow),
-       and A = B = 1 arriving 75 to 200 ps later leaves a wrong code. The plan had counted EDCVSL among the
+       and A = B = 1 arriving 75 to 200 ps later leaves a wrong code. The architecture had counted EDCVSL among the
        monotonic gates.
      - serious
      - EDCVSL and EDCVSL-LCT are timed like TG-EDCVSL. A valid code must be present before the evaluate edge
@@ -55,7 +55,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        on both TG PMOS and joins B to B_N, so current flows between the upstream inverters. A Verilog model
        written as Y = !(PRE & f) returns to spacer early, and Icarus loses tokens that the silicon keeps.
      - serious
-     - The plan states this sequence. After its outputs separate, a dynamic gate holds its result through the
+     - The architecture states this sequence. After its outputs separate, a dynamic gate holds its result through the
        cross-coupled NMOS and the staticizers, no TG block may form a supply path in that input state, and the
        Verilog models hold their outputs as UDPs.
      - gu_c2_x1 and gu_dcvsl_xor2 have UDP models that hold their outputs. Not built yet: the stall bench
@@ -137,7 +137,7 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        as false, because Y_N is the rail that falls when the function is true. The handshakes still
        complete, so only a value check shows the error.
      - moderate
-     - The plan and the datasheets state that the true rail is the inverter on Y_N.
+     - The architecture and the datasheets state that the true rail is the inverter on Y_N.
      - The block simulations compare every output token with an independent reference model, and a patch
        that uncrosses one rail pair must fail them. Not built yet: ``sow:block:icarus_tokens``,
        ``sow:fault:uncrossed_pair``, and the cell as ``sow:cell:gu_tgedcvsl_and2``.

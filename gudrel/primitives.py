@@ -247,9 +247,8 @@ class Matrix:
                     left, right = self._neighbours(index, row)
                     height = self.diffusion_height(index, row)
                     if node.contact:
-                        width = RULES["Cnt_a"]
-                        for device in (left, right):
-                            width += self._gap(device, height)[0] if device else RULES["Cnt_c"]
+                        width = RULES["Cnt_a"] + (self._left_gap(index) if left else RULES["Cnt_c"])
+                        width += self._gap(right, height)[0] if right else RULES["Cnt_c"]
                     else:
                         width = RULES["Gat_b"] if left and right else RULES["Act_c"]
                     need = max(need, width + column.pad + column.pad_right)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from gudrel import cdl, template
+from gudrel import cdl, layers, template
 from gudrel.primitives import Drawer, LayoutError, check_device, frame, snap
 from gudrel.rules import RULES
 
@@ -44,15 +44,24 @@ class CellPCell(db.PCellDeclarationHelper):
             check_device(name, schematic.device(name).kind, w, l)
         self.draw(Drawer(self.cell), sizes)
 
-    @classmethod
-    def default_sizes(cls):
-        schematic = cdl.read(cls.schematic_name)
-        return {name: (schematic.device(name).w, schematic.device(name).l) for name in cls.devices}
+
+def join_gates(drawer, gates, name_n, name_p):
+    """One poly line from an NMOS gate up to the PMOS gate above it; returns its x."""
+    x0, x1, _, top = gates[name_n]
+    _, _, bottom, _ = gates[name_p]
+    drawer.box(layers.GATPOLY, x0, top - 0.01, x1, bottom + 0.01)
+    return snap((x0 + x1) / 2)
 
 
-def nearest_track(x):
-    index = round((x - template.M2_TRACK_OFFSET) / TRACK)
-    return track(index)
+def join_rows(drawer, contacts, net):
+    """Metal1 from the NMOS contacts of a net up to its PMOS contacts in the same column; returns its x."""
+    pairs = [(n, p) for n in contacts.get(net, []) if n[0] == "n"
+             for p in contacts.get(net, []) if p[0] == "p" and abs(n[1] - p[1]) < 1e-6]
+    if not pairs:
+        raise LayoutError(f"{net} has no column with both an NMOS and a PMOS contact")
+    n, p = pairs[0]
+    drawer.metal1([(n[1], n[3] - 0.08), (n[1], p[2] + 0.08)])
+    return n[1]
 
 
 def vertical_pin(drawer, name, x, y0, y1, width=PIN_WIDTH, within=None):

@@ -1,5 +1,4 @@
-from gudrel import template
-from gudrel.cells.base import CellPCell, rail_strap, sites_for, track, vertical_pin
+from gudrel.cells.base import CellPCell, join_gates, join_rows, rail_strap, sites_for, vertical_pin
 from gudrel.primitives import EDGE_ACTIV, N_BOTTOM, P_TOP, Column, Device, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
@@ -47,7 +46,7 @@ def draw(drawer, sizes):
     cols = columns(sizes)
     matrix = Matrix(cols)
     width = matrix.place(EDGE_ACTIV)
-    sites, cell_width = sites_for(width + EDGE_ACTIV)
+    _, cell_width = sites_for(width + EDGE_ACTIV)
     frame(drawer, cell_width)
     geometry = matrix.draw(drawer)
     contacts = geometry["contacts"]
@@ -61,41 +60,23 @@ def draw(drawer, sizes):
 
     # INPUTS
     for name_n, name_p, pin in (("MN1", "MP1", "A"), ("MN2", "MP2", "B")):
-        x = snap((gates[name_n][0] + gates[name_n][1]) / 2)
-        drawer.box(layers_poly(), gates[name_n][0], gates[name_n][3], gates[name_n][1], gates[name_p][2])
+        x = join_gates(drawer, gates, name_n, name_p)
         drawer.poly_contact(x, middle)
         vertical_pin(drawer, pin, x, middle - 0.25, middle + 0.25)
 
     # INTERNAL NODE QN
-    x_qn = [x for row, x, bottom, top in contacts["qn"]][0]
-    n_top = max(top for row, x, bottom, top in contacts["qn"] if row == "n")
-    p_bottom = min(bottom for row, x, bottom, top in contacts["qn"] if row == "p")
-    drawer.metal1([(x_qn, n_top - 0.08), (x_qn, p_bottom + 0.08)])
-    x_out_gate = poly_column(drawer, gates, "MNO", "MPO")
+    x_qn = join_rows(drawer, contacts, "qn")
+    x_out_gate = join_gates(drawer, gates, "MNO", "MPO")
     drawer.poly_contact(x_out_gate, low, metal="vertical")
     drawer.metal1([(x_qn, low), (x_out_gate, low)])
 
     # OUTPUT Q AND KEEPER GATE
-    x_q = [x for row, x, bottom, top in contacts["Q"]][0]
-    n_top = max(top for row, x, bottom, top in contacts["Q"] if row == "n")
-    p_bottom = min(bottom for row, x, bottom, top in contacts["Q"] if row == "p")
-    drawer.metal1([(x_q, n_top - 0.08), (x_q, p_bottom + 0.08)])
-    x_keeper = poly_column(drawer, gates, "MNK", "MPK")
+    x_q = join_rows(drawer, contacts, "Q")
+    x_keeper = join_gates(drawer, gates, "MNK", "MPK")
     drawer.poly_contact(x_keeper, high, metal="horizontal")
     drawer.metal1([(x_keeper, high), (x_q, high)])
     vertical_pin(drawer, "Q", x_q, 0.55, low - 0.32)
     return cell_width
-
-
-def layers_poly():
-    from gudrel import layers
-    return layers.GATPOLY
-
-
-def poly_column(drawer, gates, name_n, name_p):
-    n, p = gates[name_n], gates[name_p]
-    drawer.box(layers_poly(), n[0], n[3], n[1], p[2])
-    return snap((n[0] + n[1]) / 2)
 
 
 class GuC2X1(CellPCell):

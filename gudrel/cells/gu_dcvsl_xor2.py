@@ -1,5 +1,5 @@
 from gudrel import layers
-from gudrel.cells.base import CellPCell, band_pins, rail_strap, sites_for, vertical_pin
+from gudrel.cells.base import CellPCell, band_pins, join_gates, join_rows, rail_strap, sites_for, vertical_pin
 from gudrel.primitives import EDGE_ACTIV, N_BOTTOM, P_TOP, Column, Device, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
@@ -116,19 +116,7 @@ class Wiring:
         return x
 
     def join(self, name_n, name_p):
-        x, x0, x1, _, top = self.gate(name_n)
-        _, _, _, bottom, _ = self.gate(name_p)
-        self.drawer.box(layers.GATPOLY, x0, top - 0.01, x1, bottom + 0.01)
-        return x
-
-
-def vertical(wiring, net):
-    pairs = [(n, p) for n in wiring.strips(net, "n") for p in wiring.strips(net, "p") if abs(n[1] - p[1]) < 1e-6]
-    if not pairs:
-        raise LayoutError(f"{NAME}: {net} has no column with both an NMOS and a PMOS contact")
-    n, p = pairs[0]
-    wiring.drawer.metal1([(n[1], n[3] - 0.08), (n[1], p[2] + 0.08)])
-    return n[1]
+        return join_gates(self.drawer, self.geometry["gates"], name_n, name_p)
 
 
 def check_levels(sizes):
@@ -169,8 +157,8 @@ def draw(drawer, sizes):
     # STATICIZERS
     for rail, inverted, inverter, feedback in (("Y", "ys", ("MSN1", "MSP1"), ("MWN1", "MWP1")),
                                               ("Y_N", "yns", ("MSN2", "MSP2"), ("MWN2", "MWP2"))):
-        x_rail = vertical(wiring, rail)
-        x_inverted = vertical(wiring, inverted)
+        x_rail = join_rows(drawer, geometry["contacts"], rail)
+        x_inverted = join_rows(drawer, geometry["contacts"], inverted)
         x_inverter = wiring.join(*inverter)
         x_feedback = wiring.join(*feedback)
         drawer.poly_contact(x_inverter, STATIC_HIGH, metal="horizontal")

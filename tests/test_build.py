@@ -168,7 +168,7 @@ def test_size_outside_range_fails(tmp_path, capsys, monkeypatch, cell, device, f
     assert contents(out) == []
 
 
-@pytest.mark.parametrize("device, value", [("MN1", "0.8"), ("MPP1", "0.75")])
+@pytest.mark.parametrize("device, value", [("MN1", "0.75"), ("MPP1", "0.75"), ("MNX2", "0.75"), ("MNF", "0.96")])
 def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, device, value):
     schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size(device, "w", value))
     out = tmp_path / "gds"
@@ -177,7 +177,8 @@ def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, device, val
     assert contents(out) == ["gu_dcvsl_xor2.gds"]
 
 
-@pytest.mark.parametrize("device, value", [("MN1", "0.815"), ("MPP1", "0.755"), ("MN1", "0.96"), ("MPP1", "1.24")])
+@pytest.mark.parametrize("device, value", [("MN1", "0.755"), ("MPP1", "0.755"), ("MSP2", "0.755"), ("MN1", "0.96"),
+                                           ("MPP1", "1.24")])
 def test_size_past_routing_limit_fails(tmp_path, capsys, monkeypatch, device, value):
     schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size(device, "w", value))
     out = tmp_path / "gds"
@@ -187,12 +188,12 @@ def test_size_past_routing_limit_fails(tmp_path, capsys, monkeypatch, device, va
     assert contents(out) == []
 
 
-def test_contacts_reaching_the_foot_wire_fail(tmp_path, capsys, monkeypatch):
-    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size("MN1", "w", "0.805"))
+def test_foot_off_the_finger_grid_fails(tmp_path, capsys, monkeypatch):
+    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size("MNF", "w", "0.745"))
     out = tmp_path / "gds"
     code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
     assert code == 1
-    assert "gu_dcvsl_xor2: the ty contacts at x=" in error and "reach the foot wire" in error
+    assert "gu_dcvsl_xor2: MNF w = 0.745 cannot be split into two fingers on the grid" in error
     assert contents(out) == []
 
 

@@ -8,6 +8,7 @@ DEVICES = ("MP1", "MP2", "MN1", "MN2", "MPO", "MNO", "MPK", "MNK")
 # CHANNEL CLEARANCE
 POLY_CONTACT_REACH = RULES["Cnt_e"] + RULES["Cnt_a"] / 2   # contact centre to the nearest Activ
 WIRE_PITCH = RULES["M1_a"] + RULES["M1_b"]
+PIN_REACH = 0.35
 
 
 def channel_levels(sizes):
@@ -59,10 +60,13 @@ def draw(drawer, sizes):
         rail_strap(drawer, x, bottom + 0.08, "VDD")
 
     # INPUTS
-    for name_n, name_p, pin in (("MN1", "MP1", "A"), ("MN2", "MP2", "B")):
+    # The two pins sit on neighbouring tracks, so A reaches down and B up, to give the router landings far
+    # enough apart for any of its Via1 shapes.
+    for name_n, name_p, pin, y0, y1 in (("MN1", "MP1", "A", low - PIN_REACH, middle + 0.25),
+                                        ("MN2", "MP2", "B", middle - 0.25, high + PIN_REACH)):
         x = join_gates(drawer, gates, name_n, name_p)
         drawer.poly_contact(x, middle)
-        vertical_pin(drawer, pin, x, middle - 0.25, middle + 0.25)
+        vertical_pin(drawer, pin, x, y0, y1)
 
     # INTERNAL NODE QN
     x_qn = join_rows(drawer, contacts, "qn")

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COUNT = re.compile(r"^(tb_\w+): (\d+) checks, (\d+) mismatches$", re.M)
 
-CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 255}
+CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 551}
 DIRECTIONS = {"I": "input", "O": "output"}
 
 
@@ -81,13 +81,19 @@ FAULTS = {
     "c2_starts_low": ("gu_c2_x1", "  input a, b;\n", "  input a, b;\n  initial q = 1'b0;\n"),
     "dcvsl_combinational": (
         "gu_dcvsl_xor2",
-        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, Y_N);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, Y);",
+        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, Y_N, illegal);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, Y, illegal);",
         "  assign Y = !(PRE & pull_y);\n  assign Y_N = !(PRE & pull_y_n);",
     ),
     "dcvsl_rails_not_cut": (
         "gu_dcvsl_xor2",
-        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, Y_N);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, Y);",
-        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, 1'b1);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, 1'b1);",
+        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, Y_N, illegal);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, Y, illegal);",
+        "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, 1'b1, illegal);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, 1'b1, illegal);",
+    ),
+    "dcvsl_illegal_ignored": ("gu_dcvsl_xor2", "  or (illegal, a_both, b_both);", "  assign illegal = 1'b0;"),
+    "dcvsl_x_released": (
+        "gu_dcvsl_xor2",
+        "      1   1    x     0      :  0   :  0;",
+        "      1   1    x     0      :  ?   :  0;",
     ),
 }
 

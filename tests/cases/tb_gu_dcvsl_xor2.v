@@ -3,7 +3,7 @@ module tb_gu_dcvsl_xor2;
   reg PRE, A, A_N, B, B_N;
   wire Y, Y_N;
   integer checks = 0, mismatches = 0;
-  integer code, order, vector;
+  integer code, order, vector, pair, timing;
   reg a, b;
 
   gu_dcvsl_xor2 dut (.PRE(PRE), .A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y), .Y_N(Y_N));
@@ -51,6 +51,20 @@ module tb_gu_dcvsl_xor2;
     expect_rails(a ^ b, !(a ^ b), what);
   endtask
 
+  task send_other(input integer illegal_pair);
+    begin
+      if (illegal_pair == 0) send_b;
+      if (illegal_pair == 1) send_a;
+    end
+  endtask
+
+  task send_illegal(input integer illegal_pair);
+    begin
+      if (illegal_pair != 1) {A, A_N} = 2'b11;
+      if (illegal_pair != 0) {B, B_N} = 2'b11;
+    end
+  endtask
+
   initial begin
     // X START
     // Evaluation before any precharge leaves the rails at x, as in the silicon.
@@ -85,8 +99,8 @@ module tb_gu_dcvsl_xor2;
         precharge;
       end
 
-    // EVERY CODE, ANY INPUT AFTER EVALUATION
-    // Illegal vectors too: once a rail has fallen the other tree is cut off.
+    // EVERY CODE, ANY LEGAL INPUT AFTER EVALUATION
+    // Once a rail has fallen the other tree is cut off. Illegal pairs have their own section.
     for (code = 0; code < 4; code = code + 1) begin
       {a, b} = code;
       precharge;
@@ -94,13 +108,63 @@ module tb_gu_dcvsl_xor2;
       send_b;
       PRE = 1'b1;
       expect_result("evaluate");
-      for (vector = 0; vector < 16; vector = vector + 1) begin
-        {A, A_N, B, B_N} = vector;
-        expect_result("inputs after evaluation");
-      end
+      for (vector = 0; vector < 16; vector = vector + 1)
+        if (vector[3:2] != 2'b11 && vector[1:0] != 2'b11) begin
+          {A, A_N, B, B_N} = vector;
+          expect_result("inputs after evaluation");
+        end
       precharge;
       spacer;
     end
+
+    // ILLEGAL PAIRS
+    // Pair 0 is A, 1 is B and 2 is both. Timing 0: the pair is there at the evaluate edge.
+    // Timing 1: it arrives on a fresh evaluation. Timing 2: it arrives after a valid code has evaluated.
+    for (pair = 0; pair < 3; pair = pair + 1)
+      for (code = 0; code < 4; code = code + 1)
+        for (timing = 0; timing < 3; timing = timing + 1) begin
+          {a, b} = code;
+          precharge;
+          spacer;
+          case (timing)
+            0: begin
+              send_other(pair);
+              send_illegal(pair);
+              expect_rails(1'b1, 1'b1, "illegal pair in precharge");
+              PRE = 1'b1;
+            end
+            1: begin
+              send_other(pair);
+              PRE = 1'b1;
+              expect_rails(1'b1, 1'b1, "fresh evaluation");
+              send_illegal(pair);
+            end
+            2: begin
+              send_a;
+              send_b;
+              PRE = 1'b1;
+              expect_result("evaluate before the illegal pair");
+              send_illegal(pair);
+            end
+          endcase
+          expect_rails(1'bx, 1'bx, "illegal pair");
+          send_a;
+          send_b;
+          expect_rails(1'bx, 1'bx, "valid code after the illegal pair");
+          spacer;
+          #20;
+          expect_rails(1'bx, 1'bx, "spacer after the illegal pair");
+          send_illegal(pair);
+          PRE = 1'b0;
+          expect_rails(1'b1, 1'b1, "precharge with the illegal pair");
+          send_a;
+          send_b;
+          expect_rails(1'b1, 1'b1, "valid code in precharge");
+          PRE = 1'b1;
+          expect_result("evaluate after the illegal pair");
+          precharge;
+          spacer;
+        end
 
     // SPACER AT THE EVALUATE EDGE
     a = 1'b0;

@@ -14,7 +14,7 @@ ifeq ($(strip $(PYTHON_EXE)),)
 $(error PYTHON_EXE is not set; it must name the machine's Python that has klayout.db)
 endif
 
-.PHONY: all setup gds lef views template verilog test signoff extract
+.PHONY: all setup gds lef views template verilog test signoff extract coupling data-delay
 
 all: gds lef
 
@@ -60,3 +60,11 @@ signoff: all
 
 extract: gds
 	signoff extract signoff/gudrel.toml
+
+# Extraction logs go to the run folder, so a sign-off report in build/signoff stays
+data-delay: gds
+	signoff extract signoff/gudrel.toml gu_dcvsl_xor2 sg13g2_xor2_1 --out build/extracted_delay/signoff
+	$(PYTHON) sim/extracted/run.py --note doc/data_delay.md
+
+coupling: extract
+	$(PYTHON) -m gudrel.coupling --json build/coupling.json $(CELLS:%=build/extracted/%.spice)

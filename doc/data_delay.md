@@ -68,25 +68,25 @@ For the kit cell, the kit's typ 1.20 V 25 C Liberty gives 154 ps for X rising on
 The block below is written by `make data-delay`, which rebuilds the GDS, extracts both cells, runs the deck in `build/extracted_delay/` and rewrites only the block. The run folder also holds the deck, the netlists that were simulated, the ngspice log and `result.json`.
 
 <!-- data-delay begin -->
-These figures were made by `make data-delay` in `build/extracted_delay/`, one ngspice-45 run of 15 s on netlists with SHA-256 prefixes gu_dcvsl_xor2.spice bad132d43cf5, sg13g2_xor2_1.spice 78e74baddaa2.
+These figures were made by `make data-delay` in `build/extracted_delay/`, one ngspice-45 run of 19 s on netlists with SHA-256 prefixes gu_dcvsl_xor2.spice 8b9ce5ccbb57, sg13g2_xor2_1.spice 78e74baddaa2.
 
 | Cell | Worst delay (ps) | Worst case | Largest energy (fJ) | Energy window |
 |---|---|---|---|---|
-| gu_dcvsl_xor2 | 249.1 | 10, A last | 46.23 | one cycle, 10 with A last |
+| gu_dcvsl_xor2 | 220.5 | 00, A last | 42.20 | one cycle, 10 with A last |
 | sg13g2_xor2_1 | 148.7 | B rise with A=0 | 36.72 | one X pair, A fall with B=1, then B fall with A=0 |
 
-The ratio of the worst delays (gu_dcvsl_xor2 / sg13g2_xor2_1) is 1.68. The load's C V^2 is 16.56 fJ.
+The ratio of the worst delays (gu_dcvsl_xor2 / sg13g2_xor2_1) is 1.48. The load's C V^2 is 16.56 fJ.
 
 | A B | Last pair | Falling rail | Data delay (ps) | Dip (% VDD) | Cycle energy (fJ) |
 |---|---|---|---|---|---|
-| 0 0 | A | Y | 244.0 | 10.3 | 45.27 |
-| 0 1 | A | Y_N | 235.1 | 7.8 | 44.00 |
-| 1 0 | A | Y_N | 249.1 | 9.5 | 46.23 |
-| 1 1 | A | Y | 208.3 | 5.5 | 42.91 |
-| 0 0 | B | Y | 221.8 | 9.8 | 44.79 |
-| 0 1 | B | Y_N | 244.6 | 7.6 | 44.89 |
-| 1 0 | B | Y_N | 225.8 | 8.7 | 45.83 |
-| 1 1 | B | Y | 198.7 | 5.5 | 43.01 |
+| 0 0 | A | Y | 220.5 | 6.3 | 41.67 |
+| 0 1 | A | Y_N | 197.6 | 4.1 | 41.50 |
+| 1 0 | A | Y_N | 215.2 | 5.6 | 42.20 |
+| 1 1 | A | Y | 199.3 | 4.1 | 40.68 |
+| 0 0 | B | Y | 202.9 | 5.6 | 41.27 |
+| 0 1 | B | Y_N | 196.1 | 4.2 | 41.20 |
+| 1 0 | B | Y_N | 194.3 | 4.7 | 41.88 |
+| 1 1 | B | Y | 198.3 | 4.2 | 40.42 |
 
 | Input edge | X | Delay (ps) |
 |---|---|---|
@@ -108,8 +108,8 @@ The ratio of the worst delays (gu_dcvsl_xor2 / sg13g2_xor2_1) is 1.68. The load'
 
 | Second measurement | Runner | ngspice meas |
 |---|---|---|
-| gu_dcvsl_xor2 data delay, 00 A last | 244.04 ps | 244.04 ps |
-| gu_dcvsl_xor2 cycle energy, 00 A last | 45.27 fJ | 45.27 fJ |
+| gu_dcvsl_xor2 data delay, 00 A last | 220.48 ps | 220.48 ps |
+| gu_dcvsl_xor2 cycle energy, 00 A last | 41.67 fJ | 41.66 fJ |
 | sg13g2_xor2_1 delay, A rise with B=0 | 148.53 ps | 148.53 ps |
 | sg13g2_xor2_1 pair energy, A rise with B=0, then B rise with A=1 | 20.33 fJ | 20.33 fJ |
 <!-- data-delay end -->

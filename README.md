@@ -27,6 +27,8 @@ make test         # unit tests (pytest)
 | `verilog` | checks that every cell has its `cells/CELL/CELL.v` (no generator yet) |
 | `test` | runs pytest |
 | `extract` | `signoff extract signoff/gudrel.toml` |
+| `coupling` | extracts, then prints each cell's largest coupling between its rails and from an input to a rail |
+| `data-delay` | one ngspice run of gu_dcvsl_xor2 beside sg13g2_xor2_1 after extraction, written to `doc/data_delay.md` |
 | `signoff` | `signoff run signoff/gudrel.toml` |
 
 The list of cells is the `CELLS` variable at the top of the Makefile.
@@ -91,4 +93,4 @@ found through `sys.path` there and not through the venv.
 pytest is installed from PyPI by `make setup`. The package is never installed, so a copy of the tree (as the
 sign-off's fault runs make) builds its own cells. klayout is taken from `$PYTHON_EXE`, which the venv can see because
 it is created with `--system-site-packages`, and `pyproject.toml` pins it to the 0.30 series that the machine has.
-numpy is needed only by the sizing scripts under `sim/` (extra `sizing`), and `$PYTHON_EXE` already has it.
+numpy is needed only by the scripts under `sim/` (extra `sizing`), and `$PYTHON_EXE` already has it.

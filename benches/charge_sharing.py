@@ -1,0 +1,109 @@
+import sys
+
+from benches.simulation import NS, BenchError, check_supply, figure, point_from_environment, pwl, run_ngspice, worst
+
+CELL = "gu_dcvsl_xor2"
+
+# Each rail drives a kit sg13g2_inv_1 and a wire, and each inverter output carries 5 fF
+LOADS = {"light": "1f", "wire": "5f", "fo4": "8f"}
+INVERTER_LOAD = "5f"
+
+# Every ordered pair of codes appears once as (previous, next) in a de Bruijn sequence of order 2 over the
+# four codes. Its last step, 11 then 00, gave the deepest dip on the first layout.
+SEQUENCE = [(0, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (0, 1),
+            (1, 0), (0, 1), (1, 1), (1, 0), (1, 0), (1, 1), (1, 1), (0, 0)]
+
+# The sequence runs once for each arrival order of the two pairs, all after PRE rises. The pair that arrives
+# first joins the staying rail to nodes that the previous code left low before the other pair completes
+# the path to the foot, so the order changes the dip.
+ORDERS = ["together", "A first", "B first"]
+
+# Cycle timing from the cycle start
+CYCLE = 4 * NS
+PRE_RISE = 0.8 * NS
+FIRST = 1.1 * NS
+SECOND = 1.4 * NS
+A_SPACER = 2.6 * NS
+B_SPACER = 2.9 * NS
+PRE_FALL = 3.2 * NS
+STEP = "50p"
+
+
+def cycles(sequence=SEQUENCE, orders=ORDERS):
+    """(code, arrival order) of each cycle: the sequence once per order, each pass starting where the last ended."""
+    found = [(sequence[0], orders[0])]
+    for order in orders:
+        found += [(code, order) for code in sequence[1:]]
+    return found
+
+
+def stimulus(plan):
+    edges = {name: [] for name in ("pre", "a", "a_n", "b", "b_n")}
+    for index, ((a, b), order) in enumerate(plan):
+        start = index * CYCLE
+        edges["pre"] += [(start + PRE_RISE, 1), (start + PRE_FALL, 0)]
+        a_arrive = start + (SECOND if order == "B first" else FIRST)
+        b_arrive = start + (SECOND if order == "A first" else FIRST)
+        edges["a" if a else "a_n"] += [(a_arrive, 1), (start + A_SPACER, 0)]
+        edges["b" if b else "b_n"] += [(b_arrive, 1), (start + B_SPACER, 0)]
+    return [pwl(name.upper(), name, edges[name]) for name in edges]
+
+
+def deck(point, plan):
+    lines = [f"* {CELL} charge sharing with late data after every previous code",
+             f'.include "{point.header}"', f'.include "{point.netlist}"',
+             "VDD vdd 0 {vdd}", *stimulus(plan)]
+    saved = ["v(vdd)", "v(pre)"]
+    for load, capacitance in LOADS.items():
+        y, y_n = f"y_{load}", f"yn_{load}"
+        lines += [f"X{load} pre a a_n b b_n {y} {y_n} vdd 0 {CELL}",
+                  f"XINV{load}Y {y}_inv {y} vdd 0 sg13g2_inv_1",
+                  f"XINV{load}YN {y_n}_inv {y_n} vdd 0 sg13g2_inv_1",
+                  f"C{load}Y {y} 0 {capacitance}", f"C{load}YN {y_n} 0 {capacitance}",
+                  f"C{load}YI {y}_inv 0 {INVERTER_LOAD}", f"C{load}YNI {y_n}_inv 0 {INVERTER_LOAD}"]
+        saved += [f"v({node})" for node in (y, y_n, f"{y}_inv", f"{y_n}_inv")]
+    stop = len(plan) * CYCLE + 0.5 * NS
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop / NS:.3f}n 0 {STEP}",
+              f"wrdata @WAVES@ {' '.join(saved)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(waves, vdd, plan):
+    """One record per load and code change: dip of the rail that stays high, glitch at its inverter."""
+    check_supply(waves, vdd)
+    records = []
+    for index in range(1, len(plan)):
+        (previous, _), (code, order) = plan[index - 1], plan[index]
+        start = index * CYCLE
+        stays, falls = ("y", "yn") if code[0] ^ code[1] else ("yn", "y")
+        for load in LOADS:
+            # The other rail must fall, or the code was never evaluated and nothing here means anything
+            waves.crossing(f"v({falls}_{load})", 0.1 * vdd, "fall", start + PRE_RISE, start + PRE_FALL)
+            low, _ = waves.extremes(f"v({stays}_{load})", start + PRE_RISE, start + PRE_FALL)
+            _, high = waves.extremes(f"v({stays}_{load}_inv)", start + PRE_RISE, start + PRE_FALL)
+            records.append({"cycle": index, "previous": "%d%d" % previous, "code": "%d%d" % code,
+                            "order": order, "load": load, "rail": "Y" if stays == "y" else "Y_N",
+                            "dip_pct": 100 * (1 - low / vdd), "glitch_pct": 100 * high / vdd})
+    return records
+
+
+def where(record, label):
+    return (f"{label}, {record['previous']} to {record['code']} in cycle {record['cycle']} "
+            f"({record['order']}), {record['rail']} at the {record['load']} load")
+
+
+def main():
+    try:
+        point, plan = point_from_environment(), cycles()
+        records = measure(run_ngspice(point.folder, "charge_sharing", deck(point, plan)), point.vdd, plan)
+        for key in ("glitch_pct", "dip_pct"):
+            record = worst(records, key)
+            figure(key, record[key], where(record, point.label))
+    except BenchError as error:
+        print(f"charge_sharing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

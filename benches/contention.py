@@ -1,3 +1,4 @@
+import math
 import sys
 
 from benches.simulation import (NS, BenchError, check_supply, cut_feedback, delay, figure, growth,
@@ -15,7 +16,8 @@ class DynamicXor:
     inputs = ("pre", "a", "a_n", "b", "b_n")
     held = {"ys": "Y", "yns": "Y_N"}
     figures = {"evaluate_pushout_pct": True, "precharge_pushout_pct": True,
-               "evaluate_level_pct": True, "precharge_level_pct": False}  # True: the greatest is the worst
+               "evaluate_level_pct": True, "precharge_level_pct": False,
+               "evaluate_wire_ps": True}  # True: the greatest is the worst
 
     # Four codes settled before PRE rises, then the four arriving after it
     codes = [((a, b), kind) for kind in ("early", "late") for a in (0, 1) for b in (0, 1)]
@@ -58,11 +60,14 @@ class DynamicXor:
             for load in LOADS:
                 rail = f"v({falls}_{load})"
                 name = f"{a}{b} {kind} in cycle {index}, {'Y_N' if a ^ b else 'Y'} at the {load} load"
-                records.append({"case": name,
-                                "evaluate": delay(waves, rail, half, "fall", trigger, start + self.a_spacer),
-                                "precharge": delay(waves, rail, half, "rise", pre_fall, end + self.pre_rise),
-                                "evaluate_level_pct": 100 * waves.at(rail, start + self.a_spacer) / vdd,
-                                "precharge_level_pct": 100 * waves.at(rail, end + self.pre_rise) / vdd})
+                record = {"case": name,
+                          "evaluate": delay(waves, rail, half, "fall", trigger, start + self.a_spacer),
+                          "precharge": delay(waves, rail, half, "rise", pre_fall, end + self.pre_rise),
+                          "evaluate_level_pct": 100 * waves.at(rail, start + self.a_spacer) / vdd,
+                          "precharge_level_pct": 100 * waves.at(rail, end + self.pre_rise) / vdd}
+                if kind == "early" and load == "wire":
+                    record["evaluate_wire_ps"] = math.nan if record["evaluate"] is None else record["evaluate"] / 1e-12
+                records.append(record)
         return records
 
     @staticmethod

@@ -4,7 +4,9 @@ Design review
 Every Gudrel stage is precharged and evaluated by a Muller pipeline controller and timed by completion
 detection, so most faults found in the architecture lose, double or corrupt tokens rather than slow them down.
 Rows 1 to 14 are the findings of *Design review of the architecture*, and rows S1 to S4 are the cases of
-*Cases from a second review of the plan*. The design was changed for every one of them.
+*Cases from a second review of the plan*. Rows E1 to E7 are the cases that a review of the drawn gu_dcvsl_xor2
+and gu_c2_x1 found on their extracted netlists and in a small routed test block, as filed in the issue *Repair:
+gu_dcvsl_xor2 after extraction*. The design was changed for every one of them.
 
 Where a test or run does not exist yet, its row says so and gives the key of its entry in ``signoff/pending``.
 
@@ -193,3 +195,72 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        gates, both must stay below the logic threshold until the latch resolves.
      - Not built yet: ``sow:spec:mutex_metastability``. The mutex is not drawn yet
        (``sow:cell:gu_mutex_x1``).
+   * - E1
+     - Extracted wiring capacitance of gu_dcvsl_xor2: 1.81 fF from Y to Y_N and 1.28 fF from B to Y_N. Y and Y_N
+       ran on neighbouring Metal2 tracks across the whole cell, with B beside them.
+     - serious
+     - The cell is redrawn. The rail core (staticizers, precharge and cross-coupled devices) sits on the left
+       with the cross-coupled pair in its middle, so each rail stays in its own half and the two meet only where
+       the pair crosses, on poly straps under the other rail's column. The NMOS tree sits on the right with every
+       input pin above it, so no input wire runs beside a rail. Device widths stay as in the CDL, and the foot
+       takes two fingers.
+     - ``make coupling`` on the redrawn cell gives 0.382 fF from Y to Y_N and 0.252 fF from PRE to Y_N, the
+       largest input to rail (B to Y_N is now 0.024 fF). Both are under a third of the old figures.
+       ``gudrel.coupling`` has its own tests, and the datasheets will carry its figures.
+   * - E2
+     - The rail that stays high dips 55 to 95 mV at every evaluation (tt, 1.2 V, 25 C, 11.5 fF on each rail).
+     - moderate
+     - The rail coupling of row E1 is removed. The remaining dip is charge sharing with the tree nodes, which
+       row E3 bounds.
+     - ``make data-delay`` (``doc/data_delay.md``): with 11.5 fF on each rail and data arriving after PRE, the
+       dip is 4.1 to 6.3% of VDD (49 to 76 mV) over the eight cases, against 5.5 to 10.3% for the old layout in
+       the same run.
+   * - E3
+     - Charge sharing with previous code 11, new code 00 and both pairs arriving after PRE rises: the staying
+       rail dips 12.5% of VDD at fs, -40 C, and more than 10% at all 13 corners tried. The glitch at the kit
+       inverter output stays at or below 0.23%.
+     - moderate
+     - The specification bounds the glitch at the kit inverter, not the dip. The bench plays every late-data
+       code change, case 3 among them, in three arrival orders over the load grid.
+     - Spec row ``charge_sharing`` (glitch at most 10% of VDD) at tt, ss, sf and fs, 1.08 and 1.32 V, -40 and
+       125 C: worst 0.176% (ss 1.08 V 125 C). The stretch row ``charge_sharing_dip`` (at most 10%) misses at
+       12.95% (fs 1.32 V 125 C, 10 then 00, B first, light load), listed as ``sow:spec:charge_sharing_dip``.
+   * - E4
+     - Inputs returning to spacer while PRE is high: the high rail droops 8.5% (ss 1.08 V 125 C, code 11, A pair
+       first) and the low rail is pushed 13.3% of VDD below VSS (fs 1.32 V 125 C) for about 2 ns.
+     - serious
+     - The input-to-rail coupling of row E1 is removed (B to Y_N from 1.28 to 0.024 fF).
+     - Spec rows ``spacer_high`` and ``spacer_low`` (every rail within 10% of its level from the first spacer
+       edge until PRE falls, both return orders, tt, ss, sf and fs at the supply and temperature extremes):
+       worst droop 1.35% (fs 1.08 V 125 C) and worst excursion 8.61% below VSS (fs 1.32 V 125 C, 11 then 00,
+       A pair first). The schematic alone already goes 7.9% below VSS at the wire load, so most of what is
+       left comes from the tree devices turning off.
+   * - E5
+     - Evaluate delay from PRE rising to the falling rail: 188 ps extracted at tt 1.2 V 25 C, against 149 ps
+       for the schematic at the wire load of *Device sizing of gu_dcvsl_xor2 and gu_c2_x1*.
+     - moderate
+     - The rails no longer cross the cell on Metal2, which removes most of their wiring capacitance. Device
+       sizes are unchanged.
+     - ``evaluate_wire_ps`` of the contention bench, from ``signoff sim signoff/gudrel.toml contention_xor2
+       --corner typ --at vdd=1.2 --at temp=25``: 167.4 ps on the redrawn cell, against 148.2 ps from the same
+       bench on the schematic. The row at the FO4 load is still to come (``sow:spec:evaluate_delay``).
+   * - E6
+     - In a routed test block (74 instances, 50% and 70% utilisation) the first detailed-routing passes put
+       Via1 landings on A_N and B (0.23 um apart in the top band) too close together, and routes to PRE, A and
+       B_N ran into the cell's Metal2 obstruction. The router cleared every violation by its last pass.
+     - moderate
+     - Each input pin is a vertical Metal1 bar on its own Metal2 track above the tree. Pins on neighbouring
+       tracks reach to different heights, and the cell's Metal2 stays below the pin band. gu_c2_x1 had the
+       same fault on A and B, and its pins now reach apart.
+     - ``gudrel.pinaccess`` judges each landing with the kit's Via1_XX, XY, YX and YY shapes and checks every
+       pair of pins for landings clear of each other and of the obstruction. Its tests include the old A_N and
+       B pins, which fail, and both committed LEFs pass. A routed block is still to come (``gudrel:routed``,
+       ``sow:block:pin_access``).
+   * - E7
+     - With both rails of an input pair high, the Verilog model drops both output rails instead of giving x.
+     - moderate
+     - An illegal pair during evaluation sets both rails to x until the next precharge. PRE low still gives
+       both rails high.
+     - ``tests/cases/tb_gu_dcvsl_xor2.v`` plays each illegal pair on a fresh evaluation and after a valid
+       result (551 checks), and ``tests/test_verilog.py`` has two faults that ignore the illegal pair or
+       release the x, which the bench must find.

@@ -305,11 +305,12 @@ def test_pwl_ramps_and_refuses_overlaps():
 
 def test_charge_sharing_covers_every_late_transition_in_every_order():
     plan = charge_sharing.cycles()
-    steps = {(plan[index - 1][0], code, order) for index, (code, order) in enumerate(plan) if index}
+    steps = {(plan[index - 1][0], *step) for index, step in enumerate(plan) if index}
     codes = [(a, b) for a in (0, 1) for b in (0, 1)]
-    assert steps == {(old, new, order) for old in codes for new in codes for order in charge_sharing.ORDERS}
-    assert len(plan) == 1 + 16 * len(charge_sharing.ORDERS)
-    assert ((1, 1), (0, 0), "together") in steps
+    assert steps == {(old, new, order, leaving) for old in codes for new in codes
+                     for order in charge_sharing.ORDERS for leaving in charge_sharing.RETURNS}
+    assert len(plan) == 1 + 16 * len(charge_sharing.ORDERS) * len(charge_sharing.RETURNS)
+    assert ((1, 1), (0, 0), "together", "A first") in steps
 
 
 def edges_of(line):
@@ -318,51 +319,54 @@ def edges_of(line):
     return [(float(words[k][:-1]) * NS, words[k + 1]) for k in range(0, len(words), 2)]
 
 
-def test_charge_sharing_data_arrive_after_pre_in_the_stated_order():
-    plan = charge_sharing.cycles(orders=["together", "A first", "B first"])
+def test_charge_sharing_data_arrive_after_pre_and_leave_before_it_in_the_stated_orders():
+    plan = charge_sharing.cycles()
     sources = {line.split()[1]: edges_of(line) for line in charge_sharing.stimulus(plan)}
-    for index, ((a, b), order) in enumerate(plan):
+    for index, ((a, b), order, leaving) in enumerate(plan):
         start = index * charge_sharing.CYCLE
-        pre = [moment for moment, level in sources["pre"] if start <= moment < start + charge_sharing.CYCLE]
-        rise = {rail: min(moment for moment, level in sources[rail] if moment > start)
-                for rail in ("a" if a else "a_n", "b" if b else "b_n")}
-        a_time, b_time = rise["a" if a else "a_n"], rise["b" if b else "b_n"]
-        assert min(a_time, b_time) > pre[1], index
-        assert {"together": a_time == b_time, "A first": a_time < b_time, "B first": b_time < a_time}[order]
+        inside = {rail: [moment for moment, level in sources[rail] if start < moment < start + charge_sharing.CYCLE]
+                  for rail in ("pre", "a" if a else "a_n", "b" if b else "b_n")}
+        pre, (a_rise, _, a_fall, _), (b_rise, _, b_fall, _) = inside.values()
+        assert min(a_rise, b_rise) > pre[1], index
+        assert {"together": a_rise == b_rise, "A first": a_rise < b_rise, "B first": b_rise < a_rise}[order]
+        assert {"A first": a_fall < b_fall, "B first": b_fall < a_fall}[leaving]
+        assert min(a_fall, b_fall) == pytest.approx(start + charge_sharing.FIRST_SPACER)
+        assert max(a_fall, b_fall) + simulation.RAMP < pre[2], index
 
 
 # CHARGE SHARING MEASUREMENT
 
-def rails(plan, dips, glitches, fallen=0.0):
-    """Waveforms of every load: in cycle k the staying rail dips by dips[k] and its inverter rises by
-    glitches[k] (shares of VDD); the other rail falls to fallen."""
-    times = [0.0]
-    columns = {"v(vdd)": [VDD]}
-    for load in charge_sharing.LOADS:
-        for rail in ("y", "yn"):
-            columns[f"v({rail}_{load})"], columns[f"v({rail}_{load}_inv)"] = [VDD], [0.0]
-    for index, ((a, b), _) in enumerate(plan):
+OFFSETS = (0.0, 1.0, 1.2, 1.4, 2.0, 2.6, 2.8, 3.0, 3.2, 3.5)  # ns into each cycle
+
+
+def rails(plan, dips, glitches, fallen=0.0, droops=None, pushes=None):
+    """Waveforms of the stimulus and every load. In cycle k the data arrive at 1.2 ns, the staying rail dips
+    by dips[k] at 1.4 ns and its inverter rises by glitches[k]; the inputs leave from 2.6 to 2.8 ns, the
+    staying rail droops by droops[k] at 2.8 ns and the low rail, otherwise at fallen, moves by pushes[k][0]
+    at 2.8 ns and pushes[k][1] at 3.0 ns; PRE is high from 1.0 to 3.2 ns. All in shares of VDD."""
+    droops = droops or [0.0] * len(plan)
+    pushes = pushes or [(0.0, 0.0)] * len(plan)
+    times, columns = [], {}
+    for index, ((a, b), _, _) in enumerate(plan):
         start = index * charge_sharing.CYCLE
-        for offset in (1.0, 1.2, 1.4, 2.0, 3.5):
-            times.append(start + offset * NS)
-            evaluating = 1.2 <= offset <= 2.0 and index > 0
-            falls = "yn" if a ^ b else "y"
-            columns["v(vdd)"].append(VDD)
+        stays, falls = ("y", "yn") if a ^ b else ("yn", "y")
+        high = {"a" if a else "a_n", "b" if b else "b_n"}
+        for offset in OFFSETS:
+            evaluated = 1.2 <= offset <= 3.2
+            shares = {"vdd": 1.0, "pre": float(1.0 <= offset <= 3.2)}
+            shares |= {rail: float(rail in high and 1.2 <= offset <= 2.6) for rail in ("a", "a_n", "b", "b_n")}
+            stay = 1.0 - {1.4: dips[index], 2.8: droops[index]}.get(offset, 0.0)
+            fall = fallen + {2.8: pushes[index][0], 3.0: pushes[index][1]}.get(offset, 0.0) if evaluated else 1.0
             for load in charge_sharing.LOADS:
-                for rail in ("y", "yn"):
-                    if not evaluating:
-                        level, output = VDD, 0.0
-                    elif rail == falls:
-                        level, output = fallen * VDD, VDD
-                    else:
-                        dip = dips[index] if offset == 1.4 else 0.0
-                        level, output = VDD * (1 - dip), VDD * (glitches[index] if offset == 1.4 else 0.0)
-                    columns[f"v({rail}_{load})"].append(level)
-                    columns[f"v({rail}_{load}_inv)"].append(output)
+                shares |= {f"{stays}_{load}": stay, f"{stays}_{load}_inv": glitches[index] if offset == 1.4 else 0.0,
+                           f"{falls}_{load}": fall, f"{falls}_{load}_inv": float(evaluated)}
+            times.append(start + offset * NS)
+            for name, share in shares.items():
+                columns.setdefault(f"v({name})", []).append(share * VDD)
     return Waves(times, columns)
 
 
-PLAN = [((0, 0), "together"), ((1, 1), "together"), ((0, 0), "B first")]
+PLAN = [((0, 0), "together", "A first"), ((1, 1), "together", "A first"), ((0, 0), "B first", "B first")]
 
 
 @pytest.mark.parametrize("dips, glitches, cycle", [
@@ -389,6 +393,108 @@ def test_charge_sharing_needs_the_other_rail_to_fall(fallen, good):
             charge_sharing.measure(waves, VDD, PLAN)
 
 
+# RETURN TO SPACER
+
+def spacer_records(droops, pushes, plan=PLAN):
+    quiet = [0.0] * len(plan)
+    return charge_sharing.measure(rails(plan, quiet, quiet, droops=droops, pushes=pushes), VDD, plan)
+
+
+@pytest.mark.parametrize("share", [0.099, 0.101])
+def test_spacer_figures_at_the_bound(share):
+    """Both figures read a move of share of VDD, on either side of the 10% row."""
+    for droops, pushes, key in (([0, share, 0], None, "spacer_high_pct"),
+                                (None, [(0, 0), (-share, 0), (0, 0)], "spacer_low_pct"),
+                                (None, [(0, 0), (0, 0), (0, share)], "spacer_low_pct")):
+        record = simulation.worst(spacer_records(droops, pushes), key)
+        assert record[key] == pytest.approx(100 * share)
+        assert (record[key] > 10) == (share > 0.1)
+
+
+def test_spacer_window_leaves_out_the_evaluation():
+    records = charge_sharing.measure(rails(PLAN, [0, 0.2, 0.2], [0, 0, 0]), VDD, PLAN)
+    assert max(record["spacer_high_pct"] for record in records) == pytest.approx(0)
+    assert max(record["dip_pct"] for record in records) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("droops, cycle", [([0, 0.03, 0.05], 2), ([0, 0.05, 0.03], 1)])
+def test_spacer_droop_takes_the_worst_cycle(droops, cycle):
+    record = simulation.worst(spacer_records(droops, None), "spacer_high_pct")
+    assert (record["cycle"], record["spacer_high_pct"]) == (cycle, pytest.approx(100 * max(droops)))
+    assert record["rail"] == "Y_N" and record["leaving"] == PLAN[cycle][2]
+
+
+@pytest.mark.parametrize("pushes, cycle, share, side", [
+    ([(0, 0), (-0.04, 0), (0.03, 0)], 1, 0.04, "below VSS"),
+    ([(0, 0), (0.03, 0), (-0.04, 0)], 2, 0.04, "below VSS"),
+    ([(0, 0), (-0.03, 0), (0.04, 0)], 2, 0.04, "above VSS"),
+    ([(0, 0), (0.04, 0), (-0.03, 0)], 1, 0.04, "above VSS"),
+    ([(0, 0), (0.02, -0.05), (0, 0)], 1, 0.05, "below VSS"),
+    ([(0, 0), (-0.05, 0.02), (0, 0)], 1, 0.05, "below VSS"),
+    ([(0, 0), (0.05, -0.02), (0, 0)], 1, 0.05, "above VSS"),
+    ([(0, 0), (-0.02, 0.05), (0, 0)], 1, 0.05, "above VSS"),
+])
+def test_spacer_excursion_takes_the_larger_side(pushes, cycle, share, side):
+    record = simulation.worst(spacer_records(None, pushes), "spacer_low_pct")
+    assert (record["cycle"], record["spacer_low_pct"]) == (cycle, pytest.approx(100 * share))
+    assert (record["rail"], record["low_rail"], record["low_side"]) == ("Y_N", "Y", side)
+
+
+def test_spacer_names_the_case():
+    record = simulation.worst(spacer_records(None, [(0, 0), (0, 0), (-0.04, 0)]), "spacer_low_pct")
+    assert charge_sharing.where(record, "typ", "spacer_low_pct") == (
+        "typ, 11 to 00 in cycle 2 (B first in, B first to spacer), Y below VSS at the light load")
+    assert charge_sharing.where(record, "typ", "spacer_high_pct").endswith("), Y_N at the light load")
+
+
+def without(waves, name):
+    return Waves(waves.time, {key: column for key, column in waves.columns.items() if key != name})
+
+
+def shifted(waves, name, start, stop, share):
+    """waves with name set to share of VDD at every sample from start to stop."""
+    column = [share * VDD if start <= moment <= stop else value for moment, value in zip(waves.time, waves[name])]
+    return Waves(waves.time, waves.columns | {name: column})
+
+
+CYCLE_2 = 2 * charge_sharing.CYCLE
+
+
+@pytest.mark.parametrize("edit", [
+    lambda waves: without(waves, "v(pre)"),
+    lambda waves: without(waves, "v(b_n)"),
+    lambda waves: without(waves, "v(yn_wire)"),
+    lambda waves: Waves(waves.time[:-3], {key: column[:-3] for key, column in waves.columns.items()}),
+    lambda waves: shifted(waves, "v(pre)", CYCLE_2 + 3.0 * NS, CYCLE_2 + 3.0 * NS, 0.89),
+    lambda waves: shifted(waves, "v(a_n)", CYCLE_2 + 2.8 * NS, CYCLE_2 + 3.2 * NS, 0.11),
+    lambda waves: shifted(waves, "v(b_n)", CYCLE_2 + 2.6 * NS, CYCLE_2 + 2.6 * NS, 0.89),
+])
+def test_spacer_refuses_missing_or_wrong_waves(edit):
+    waves = rails(PLAN, [0, 0.05, 0.05], [0, 0.01, 0.01])
+    with pytest.raises(BenchError):
+        charge_sharing.measure(edit(waves), VDD, PLAN)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda waves: shifted(waves, "v(pre)", CYCLE_2 + 3.0 * NS, CYCLE_2 + 3.0 * NS, 0.91),
+    lambda waves: shifted(waves, "v(a_n)", CYCLE_2 + 2.8 * NS, CYCLE_2 + 3.2 * NS, 0.09),
+    lambda waves: shifted(waves, "v(b_n)", CYCLE_2 + 2.6 * NS, CYCLE_2 + 2.6 * NS, 0.91),
+])
+def test_spacer_window_checks_pass_just_inside(edit):
+    charge_sharing.measure(edit(rails(PLAN, [0, 0.05, 0.05], [0, 0.01, 0.01])), VDD, PLAN)
+
+
+def test_spacer_figures_from_a_garbled_file_fail(tmp_path):
+    waves = rails(PLAN, [0, 0.05, 0.05], [0, 0.01, 0.01])
+    names = ["time", *waves.columns]
+    rows = [[moment, *(column[index] for column in waves.columns.values())] for index, moment in enumerate(waves.time)]
+    path = write_waves(tmp_path / "good.txt", rows, names)
+    charge_sharing.measure(simulation.read_waves(path), VDD, PLAN)
+    rows[20][3] = "1.2e"
+    with pytest.raises(BenchError):
+        charge_sharing.measure(simulation.read_waves(write_waves(tmp_path / "bad.txt", rows, names)), VDD, PLAN)
+
+
 # CONTENTION COMPARISON
 
 def test_compare_pairs_cases_and_reports_growth():
@@ -409,6 +515,73 @@ def test_xor_pushouts_carry_a_missing_delay_as_no_value():
                                             {"evaluate": 1e-10, "precharge": 1e-10})
     assert math.isnan(growth["evaluate_pushout_pct"])
     assert growth["precharge_pushout_pct"] == pytest.approx(10)
+
+
+# EVALUATE DELAY AT THE WIRE LOAD
+
+def sampled(corners, stop):
+    """Waves on the union of the corner times of each named wave, given as (time, share of VDD) corners."""
+    grid = sorted({0.0, stop} | {moment for points in corners.values() for moment, _ in points})
+    columns = {}
+    for name, points in corners.items():
+        points = [(0.0, points[0][1]), *points, (stop, points[-1][1])]
+        wave = Waves([moment for moment, _ in points], {"v": [share * VDD for _, share in points]})
+        columns[name] = [wave.at("v", moment) for moment in grid]
+    return Waves(grid, columns)
+
+
+def xor_waves(delays, never=()):
+    """Waves for DynamicXor.measure. The falling rail at each load crosses 50% delays[(cycle, load)] after
+    its trigger (100 ps unless given) and is back 50 ps after PRE falls; the loads in never stay high."""
+    plan = contention.DynamicXor()
+    corners = {"v(vdd)": [(NS, 1)], "v(pre)": []}
+    for index, ((a, b), kind) in enumerate(plan.codes):
+        start = index * plan.cycle
+        corners["v(pre)"] += [(start + moment * NS, level)
+                              for moment, level in ((1.0, 0), (1.05, 1), (3.2, 1), (3.25, 0))]
+        arrive = start + (0.3 if kind == "early" else 1.3) * NS
+        for rail, leave in (("a" if a else "a_n", 2.5), ("b" if b else "b_n", 2.8)):
+            corners.setdefault(f"v({rail})", []).extend(
+                [(arrive, 0), (arrive + 0.05 * NS, 1), (start + leave * NS, 1), (start + (leave + 0.05) * NS, 0)])
+        trigger = start + 1.025 * NS if kind == "early" else arrive + 0.025 * NS
+        falls, stays = ("yn", "y") if a ^ b else ("y", "yn")
+        for load in contention.LOADS:
+            corners.setdefault(f"v({stays}_{load})", []).append((start + 0.5 * NS, 1))
+            middle = trigger + delays.get((index, load), 100e-12)
+            corners.setdefault(f"v({falls}_{load})", []).extend(
+                [(start + 0.5 * NS, 1)] if (index, load) in never else
+                [(middle - 10e-12, 1), (middle + 10e-12, 0), (start + 3.25 * NS, 0), (start + 3.3 * NS, 1)])
+    return sampled(corners, plan.stop)
+
+
+def wire_worst(waves):
+    records = contention.DynamicXor().measure(waves, VDD)
+    chosen = [record for record in records if "evaluate_wire_ps" in record]
+    assert [record["case"] for record in chosen] == [f"{a}{b} early in cycle {2 * a + b}, {'Y_N' if a ^ b else 'Y'} "
+                                                      f"at the wire load" for a in (0, 1) for b in (0, 1)]
+    return simulation.worst(chosen, "evaluate_wire_ps", contention.DynamicXor.figures["evaluate_wire_ps"])
+
+
+@pytest.mark.parametrize("delays, cycle", [
+    ({(1, "wire"): 150e-12, (2, "wire"): 180e-12}, 2),
+    ({(1, "wire"): 180e-12, (2, "wire"): 150e-12}, 1),
+])
+def test_evaluate_wire_takes_the_slowest_early_code(delays, cycle):
+    # Slower cases at other loads and with late data must not count
+    delays = delays | {(3, "fo4"): 400e-12, (5, "wire"): 300e-12}
+    record = wire_worst(xor_waves(delays))
+    assert record["evaluate_wire_ps"] == pytest.approx(180, abs=0.1)
+    assert f"in cycle {cycle}," in record["case"]
+
+
+def test_evaluate_wire_has_no_value_where_the_rail_never_falls():
+    assert math.isnan(wire_worst(xor_waves({(1, "wire"): 180e-12}, never=[(2, "wire")]))["evaluate_wire_ps"])
+
+
+@pytest.mark.parametrize("name", ["v(pre)", "v(y_wire)", "v(yn_wire)"])
+def test_evaluate_wire_refuses_missing_waves(name):
+    with pytest.raises(BenchError):
+        contention.DynamicXor().measure(without(xor_waves({}), name), VDD)
 
 
 # AGAINST A SECOND SIMULATION
@@ -484,3 +657,36 @@ def test_c2_fall_pushout_agrees_with_a_second_simulation(kit_point):
     assert bench["fall_pushout_pct"] == pytest.approx(expected, abs=1.0)
     assert bench["fall"] == pytest.approx(second["full_fall"], rel=0.02)
     assert expected > 10
+
+
+def with_coupling(netlist, first, second, capacitance):
+    """A wiring capacitor added inside the cell, as the first layout had between an input and a rail."""
+    return netlist.replace(".ENDS", f"CCOUPLING {first} {second} {capacitance}\n.ENDS", 1)
+
+
+def test_spacer_figures_agree_with_a_second_simulation(kit_point):
+    netlist = with_coupling(schematic_netlist("gu_dcvsl_xor2"), "B", "Y_N", "1.28f") + kit_inverter()
+    kit_point.netlist.write_text(netlist)
+    plan = charge_sharing.cycles([(0, 0), (1, 1), (0, 1)], ["together"], ["A first"])
+    waves = simulation.run_ngspice(kit_point.folder, "bench", charge_sharing.deck(kit_point, plan))
+    records = {record["code"]: record for record in charge_sharing.measure(waves, VDD, plan)
+               if record["load"] == "wire"}
+    held, low = records["11"], records["01"]
+    assert (held["rail"], low["low_rail"], low["low_side"]) == ("Y_N", "Y_N", "below VSS")
+
+    second = second_run(kit_point, "spacer_coupling.sp", netlist)
+    assert held["spacer_high_pct"] == pytest.approx(100 * (1 - second["held_low"] / VDD), abs=0.2)
+    assert low["spacer_low_pct"] == pytest.approx(-100 * second["low_least"] / VDD, abs=0.2)
+    assert -second["low_least"] > second["low_greatest"]
+    assert held["spacer_high_pct"] > 3 and low["spacer_low_pct"] > 3
+
+
+def test_evaluate_wire_agrees_with_a_second_simulation(kit_point):
+    kit_point.netlist.write_text(schematic_netlist("gu_dcvsl_xor2") + kit_inverter())
+    results = contention.run(contention.DynamicXor(), kit_point)
+    chosen = [result for result in results if "evaluate_wire_ps" in result]
+    bench = next(result for result in chosen if result["case"] == "00 early in cycle 0, Y at the wire load")
+    assert simulation.worst(chosen, "evaluate_wire_ps")["evaluate_wire_ps"] >= bench["evaluate_wire_ps"]
+
+    second = second_run(kit_point, "evaluate_wire.sp", kit_point.netlist.read_text())
+    assert bench["evaluate_wire_ps"] == pytest.approx(second["evaluate"] / 1e-12, rel=0.02)

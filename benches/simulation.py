@@ -298,6 +298,6 @@ def worst(records, key, greatest=True):
 
 
 def figure(name, value, where):
-    """A line that signoff reads, and one that only a person reads."""
+    """A line that signoff reads, and a comment line that names where the figure came from."""
     print(f"{name} = {value:.6g}")
     print(f"# {name} from {where}")

@@ -16,7 +16,10 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 sys.path.insert(0, str(REPO / "sim" / "sizing"))
-from measure import MeasureError, crossing, read_waves, value_at, window_min, worst  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, agree as agree_within, deck_measures as read_measures,
+    crossing, read_waves, value_at, window_min, worst,
+)
 
 BUILD = REPO / "build" / "extracted_delay"
 EXTRACTED = REPO / "build" / "extracted"
@@ -238,26 +241,11 @@ def summarize(gu, kit):
 # The deck measures one delay and one energy of each cell again with ngspice's meas, in the same run.
 
 def deck_measures(log, names=SECOND):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise RunError(f"deck measurement {name} {'repeated' if found else 'missing'}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise RunError(f"deck measurement {name} reads {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise RunError(f"deck measurement {name} reads {found[0]!r}")
-        values[name] = value
-    return values
+    return read_measures(log, names, RunError)
 
 
 def agree(what, figure, second, kind):
-    relative, absolute = TOLERANCE[kind]
-    if not abs(figure - second) <= max(absolute, relative * abs(second)):
-        raise RunError(f"{what} {figure:.6g} disagrees with deck meas {second:.6g}")
-    return {"figure": what, "runner": figure, "deck": second}
+    return agree_within(what, figure, second, TOLERANCE[kind], RunError)
 
 
 def cross_check(gu, kit, measures):

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -103,3 +104,29 @@ def worst(records, key, greatest=True):
             raise MeasureError(f"record {record.get('run', '?')} has no number for {key}")
     pick = max if greatest else min
     return pick(records, key=lambda record: record[key])
+
+
+# SECOND MEASUREMENTS
+
+def deck_measures(log, names, error=MeasureError):
+    """Values printed by a deck's meas lines; each name must appear once, with a finite number."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise error(f"deck measurement {name} {'repeated' if found else 'missing'}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise error(f"deck measurement {name} reads {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise error(f"deck measurement {name} reads {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def agree(what, figure, second, tolerance, error=MeasureError):
+    relative, absolute = tolerance
+    if not abs(figure - second) <= max(absolute, relative * abs(second)):
+        raise error(f"{what} {figure:.6g} disagrees with deck meas {second:.6g}")
+    return {"figure": what, "runner": figure, "deck": second}

@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 sys.path.insert(0, str(REPO / "sim" / "sizing"))
 from measure import (  # noqa: E402
-    MeasureError, agree as agree_within, deck_measures as read_measures,
+    MeasureError, agree as agree_within, write_spiceinit, deck_measures as read_measures,
     crossing, read_waves, value_at, window_min, worst,
 )
 
@@ -294,13 +294,7 @@ def write_deck(folder):
 
 
 def simulate(folder):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RunError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise RunError("kit .spiceinit not found")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    write_spiceinit(folder, RunError)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -130,3 +131,16 @@ def agree(what, figure, second, tolerance, error=MeasureError):
     if not abs(figure - second) <= max(absolute, relative * abs(second)):
         raise error(f"{what} {figure:.6g} disagrees with deck meas {second:.6g}")
     return {"figure": what, "runner": figure, "deck": second}
+
+
+# RUN FOLDER
+
+def write_spiceinit(folder, error=MeasureError):
+    """The kit's .spiceinit in a run folder, with ngspice held to one thread."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise error("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise error("kit .spiceinit not found")
+    (Path(folder) / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (  # noqa: E402
-    MeasureError, agree as agree_within, deck_measures as read_measures,
+    MeasureError, agree as agree_within, write_spiceinit, deck_measures as read_measures,
     crossing, read_waves, value_at, window_max, window_min, worst,
 )
 
@@ -460,13 +460,7 @@ def execute(run):
     vdd = run["vdd"]
     record = dict(run, run=name)
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise RunError("PDK_ROOT is not set")
-        spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
-            raise RunError("kit .spiceinit not found")
-        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        write_spiceinit(folder, RunError)
         (folder / "cell.spice").write_text(spice_netlist(cell, run["variant"]))
 
         deck = (HERE / f"{run['deck']}.cir").read_text()

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COUNT = re.compile(r"^(tb_\w+): (\d+) checks, (\d+) mismatches$", re.M)
 
-CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 551}
+CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 551, "gu_tgedcvsl_xor2": 416}
 DIRECTIONS = {"I": "input", "O": "output"}
 
 
@@ -90,6 +90,16 @@ FAULTS = {
         "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, 1'b1, illegal);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, 1'b1, illegal);",
     ),
     "dcvsl_illegal_ignored": ("gu_dcvsl_xor2", "  or (illegal, a_both, b_both);", "  assign illegal = 1'b0;"),
+    "tg_combinational": (
+        "gu_tgedcvsl_xor2",
+        "  gu_tgedcvsl_xor2_rail rail (Y, PRE, fn, Y_N, illegal);\n  gu_tgedcvsl_xor2_rail rail_n (Y_N, PRE, f, Y, illegal);",
+        "  assign Y = !(PRE & fn);\n  assign Y_N = !(PRE & f);",
+    ),
+    "tg_select_without_hold": (
+        "gu_tgedcvsl_xor2",
+        "  gu_tgedcvsl_xor2_select select_f (f, A_N, A, B, B_N);",
+        "  assign f = (A_N & B) | (A & B_N);",
+    ),
     "dcvsl_x_released": (
         "gu_dcvsl_xor2",
         "      1   1    x     0      :  0   :  0;",

@@ -76,6 +76,14 @@ class DynamicXor:
                 "precharge_pushout_pct": growth(full["precharge"], twin["precharge"])}
 
 
+class TransmissionGateXor(DynamicXor):
+    """gu_tgedcvsl_xor2: the same contests, with every code set up before PRE rises as its discipline needs."""
+
+    cell = "gu_tgedcvsl_xor2"
+    codes = [((a, b), "early") for a in (0, 1) for b in (0, 1)]
+    stop = len(codes) * DynamicXor.cycle + 1.2 * NS
+
+
 class CElement:
     """gu_c2_x1: each stack against the keeper on qn, which the last input must overwrite."""
 
@@ -128,7 +136,7 @@ class CElement:
         return {f"{edge}_pushout_pct": growth(full[edge], twin[edge])}
 
 
-PLANS = {plan.cell: plan for plan in (DynamicXor(), CElement())}
+PLANS = {plan.cell: plan for plan in (DynamicXor(), TransmissionGateXor(), CElement())}
 
 
 def deck(plan, point, netlist, title):

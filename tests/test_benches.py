@@ -584,6 +584,15 @@ def test_evaluate_wire_refuses_missing_waves(name):
         contention.DynamicXor().measure(without(xor_waves({}), name), VDD)
 
 
+def test_transmission_gate_plan_sets_every_code_up_before_pre():
+    plan = contention.TransmissionGateXor()
+    assert [code for code, _ in plan.codes] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert {kind for _, kind in plan.codes} == {"early"}
+    assert plan.early < plan.pre_rise < plan.a_spacer
+    assert plan.stop == pytest.approx(4 * plan.cycle + 1.2 * NS)
+    assert contention.PLANS["gu_tgedcvsl_xor2"].cell == "gu_tgedcvsl_xor2"
+
+
 # AGAINST A SECOND SIMULATION
 # The bench runs on the schematic with the kit's inverter here, since extraction comes later in CI.
 

@@ -31,6 +31,7 @@ PRE_TREE_LEVEL = 1.95
 PIN_TOP = 3.38
 
 B_TRACK = 3.05              # Metal2 joining the two B columns over the PMOS row
+B_PIN_BOTTOM = 2.2
 PAD = RULES["Cnt_a"] / 2 + RULES["Cnt_d"]
 CONTACT_ROOM = 0.15         # beside a strap contact next to a whole gate
 
@@ -50,16 +51,13 @@ def columns(sizes, shifts=None):
         column.label = name
         return column
 
-    foot_finger = snap(sizes["MNF"][0] / 2)
     return core_columns(sizes) + [
         Column("space", width=0.3),
 
         # foot
         tree("diffusion", Node("VSS")),
-        tree("gate", device("MNF", "PRE", width=foot_finger)),
+        tree("gate", device("MNF", "PRE")),
         tree("diffusion", Node("foot")),
-        tree("gate", device("MNF", "PRE", width=foot_finger, label="MNF_b")),
-        tree("diffusion", Node("VSS")),
         space("tree"),
 
         # tree
@@ -102,20 +100,17 @@ def columns(sizes, shifts=None):
 
 
 def check_levels(sizes):
-    limits = {"MNF": 2 * SINGLE_FINGER}
+    limits = {}
     for name in BLOCK:
         limits[name] = {"MTP": BLOCK_P_WIDTH, "MIP": INVERTER_P_WIDTH}.get(name[:3], BLOCK_N_WIDTH)
     check_widths(NAME, sizes, limits)
-    if abs(sizes["MNF"][0] / 2 / RULES["grid"] - round(sizes["MNF"][0] / 2 / RULES["grid"])) > 1e-6:
-        raise LayoutError(f"{NAME}: MNF w = {sizes['MNF'][0]} cannot be split into two fingers on the grid")
 
 
 # PIN COLUMNS
 # A pin covers its Metal1 column and an on-track landing, so each of these columns is moved onto a Metal2
 # track by widening the space before it.
 PIN_SLACK = 0.1
-ALIGNED = (("inverter_a_n", "VSS", 0), ("group_a_n", "B", 0), ("between_a_n", "B_N", 0),
-           ("inverter_a", "VSS", -1))
+ALIGNED = (("inverter_a_n", "VSS", 0), ("between_a_n", "B_N", 0), ("inverter_a", "VSS", -1))
 
 
 def place(sizes):
@@ -182,20 +177,16 @@ def draw(drawer, sizes):
     for _, x, _, top in feet:
         wiring.metal1([(x, top - 0.08), (x, LINK_LEVEL)], "foot")
     wiring.metal1([(feet[0][1], LINK_LEVEL), (feet[-1][1], LINK_LEVEL)], "foot")
-    x_foot = feet[0][1]
 
     # PRECHARGE
     pre_contacts = draw_precharge(wiring, core)
-    for name in ("MNF", "MNF_b"):
-        wiring.poly_to(name, PRE_TREE_LEVEL + STRAP / 2)
-    x_fingers = [wiring.gate(name)[0] for name in ("MNF", "MNF_b")]
-    wiring.poly_strap(x_fingers[0], x_fingers[1], PRE_TREE_LEVEL, height=2 * PAD)
-    wiring.poly_contact("PRE", x_foot, PRE_TREE_LEVEL, metal="vertical")
-    wiring.via("PRE", x_foot, PRE_TREE_LEVEL)
+    x_pre = wiring.poly_to("MNF", PRE_TREE_LEVEL + STRAP / 2)
+    wiring.poly_contact("PRE", x_pre, PRE_TREE_LEVEL, metal="vertical")
+    wiring.via("PRE", x_pre, PRE_TREE_LEVEL)
     x_first_foot = min(c[1] for c in wiring.contacts("VSS", "n") if c[1] > core.x_yns)
     x_step = snap((core.x_yns + x_first_foot) / 2)
     wiring.metal2([(pre_contacts[0], PRE_LEVEL), (x_step, PRE_LEVEL), (x_step, PRE_TREE_LEVEL),
-                   (x_foot, PRE_TREE_LEVEL)])
+                   (x_pre, PRE_TREE_LEVEL)])
 
     # DIFFUSION COLUMNS OF THE BLOCK
     x_ani = wiring.hub("ani", cell_width)
@@ -237,9 +228,12 @@ def draw(drawer, sizes):
     wiring.poly_contact("ai", x_ai, GATE_P_LEVEL, metal="vertical")
 
     # B ON METAL2
+    # Its pin sits above the tree, where the PMOS row is empty, because the B columns have no free track.
     for x in x_b:
         wiring.via("B", x, B_TRACK)
-    wiring.metal2([(x_b[0], B_TRACK), (x_b[-1], B_TRACK)])
+    x_b_pin = wiring.pin_on_track("B", feet[-1][1], B_PIN_BOTTOM, PIN_TOP)
+    wiring.via("B", x_b_pin, B_TRACK)
+    wiring.metal2([(x_b_pin, B_TRACK), (x_b[-1], B_TRACK)])
 
     # INPUT PINS
     wiring.poly_contact("A_N", x_supply_a_n, GATE_LEVEL, metal="vertical")
@@ -249,9 +243,8 @@ def draw(drawer, sizes):
     wiring.poly_strap(x_inverter_a, x_supply_a, F_LEVEL, height=2 * PAD)
     wiring.poly_contact("A", x_supply_a, F_LEVEL, metal="vertical")
     wiring.pin_on_track("A", x_supply_a, low, high, join=True)
-    wiring.pin_on_track("B", x_b[0], low, high, join=True)
     wiring.pin_on_track("B_N", x_b_n, low, high, join=True)
-    wiring.pin_on_track("PRE", x_foot, PRE_TREE_LEVEL - PAD, PIN_TOP, join=True)
+    wiring.pin_on_track("PRE", x_pre, PRE_TREE_LEVEL - PAD, PIN_TOP, join=True)
 
     output_pins(wiring, core)
     return cell_width

@@ -1,4 +1,4 @@
-CELLS := gu_c2_x1 gu_dcvsl_xor2 gu_tgedcvsl_xor2
+CELLS := gu_c2_x1 gu_dcvsl_xor2 gu_tgedcvsl_xor2 gu_ac2p_x1 gu_cd2_x1
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

@@ -84,48 +84,50 @@ class TransmissionGateXor(DynamicXor):
     stop = len(codes) * DynamicXor.cycle + 1.2 * NS
 
 
-class CElement:
-    """gu_c2_x1: each stack against the keeper on qn, which the last input must overwrite."""
+class Handshake:
+    """A C-element cell: each stack against the keeper on qn, which the last input must overwrite. Each case
+    gives every input's rise and fall moment within its span, and the inputs and moments that switch the output
+    up and down."""
 
-    cell = "gu_c2_x1"
-    inputs = ("a", "b")
+    cell = None
+    inputs = ()
+    output = "Q"
     held = {"Q": "qn"}
     figures = {"rise_pushout_pct": True, "fall_pushout_pct": True, "low_level_pct": True, "high_level_pct": False}
-
-    # Per order: first input up at 0.5 ns, last at 1.5 ns, first down at 2.5 ns, last at 3.5 ns
-    orders = [("a", "b"), ("b", "a"), ("both", "both")]
+    cases = ()
     span = 4 * NS
     settle = 0.9 * NS
-    stop = len(orders) * span + 0.5 * NS
+
+    @property
+    def stop(self):
+        return len(self.cases) * self.span + 0.5 * NS
 
     def stimulus(self):
-        edges = {"a": [], "b": []}
-        for index, (first, last) in enumerate(self.orders):
+        edges = {pin: [] for pin in self.inputs}
+        for index, (_, moments, _, _) in enumerate(self.cases):
             start = index * self.span
-            for moment, level in ((0.5, 1), (2.5, 0)):
-                for pin in ("a", "b"):
-                    later = first == "both" or pin == last
-                    edges[pin].append((start + (moment + later) * NS, level))
+            for pin, (rise, fall) in moments.items():
+                edges[pin] += [(start + rise * NS, 1), (start + fall * NS, 0)]
         return [pwl(pin.upper(), pin, edges[pin]) for pin in edges]
 
     def instances(self, load, capacitance):
         q = f"q_{load}"
-        return [f"X{load} a b {q} vdd 0 {self.cell}", f"XINV{q} {q}_inv {q} vdd 0 sg13g2_inv_1",
+        return [f"X{load} {' '.join(self.inputs)} {q} vdd 0 {self.cell}", f"XINV{q} {q}_inv {q} vdd 0 sg13g2_inv_1",
                 f"C{q} {q} 0 {capacitance}", f"C{q}_inv {q}_inv 0 {INVERTER_LOAD}"], [f"v({q})"]
 
     def measure(self, waves, vdd):
-        """Delay from the last input to Q at 50%, and the level of Q a settling time after the last input."""
+        """Delay from the last input to the output at 50%, and the output level a settling time after it."""
         half, records = vdd / 2, []
-        for index, (first, last) in enumerate(self.orders):
+        for index, (label, _, rise, fall) in enumerate(self.cases):
             start = index * self.span
-            for moment, edge in ((1.5 * NS, "rise"), (3.5 * NS, "fall")):
-                pins = ("a", "b") if last == "both" else (last,)
-                trigger = max(waves.crossing(f"v({pin})", half, edge, start + moment - 0.1 * NS,
-                                             start + moment + 0.2 * NS) for pin in pins)
+            for (pins, moment), edge in ((rise, "rise"), (fall, "fall")):
+                trigger = max(waves.crossing(f"v({pin})", half, edge, start + (moment - 0.1) * NS,
+                                             start + (moment + 0.2) * NS) for pin in pins)
                 for load in LOADS:
                     q = f"v(q_{load})"
                     level = 100 * waves.at(q, trigger + self.settle) / vdd
-                    records.append({"case": f"{last} last, Q {edge}, order {index}, at the {load} load", "edge": edge,
+                    records.append({"case": f"{label}, {self.output} {edge}, order {index}, at the {load} load",
+                                    "edge": edge,
                                     edge: delay(waves, q, half, edge, trigger, trigger + self.settle),
                                     ("high_level_pct" if edge == "rise" else "low_level_pct"): level})
         return records
@@ -136,7 +138,42 @@ class CElement:
         return {f"{edge}_pushout_pct": growth(full[edge], twin[edge])}
 
 
-PLANS = {plan.cell: plan for plan in (DynamicXor(), TransmissionGateXor(), CElement())}
+class CElement(Handshake):
+    """gu_c2_x1: first input up at 0.5 ns, last at 1.5 ns, first down at 2.5 ns, last at 3.5 ns."""
+
+    cell = "gu_c2_x1"
+    inputs = ("a", "b")
+    cases = (("b last", {"a": (0.5, 2.5), "b": (1.5, 3.5)}, (("b",), 1.5), (("b",), 3.5)),
+             ("a last", {"b": (0.5, 2.5), "a": (1.5, 3.5)}, (("a",), 1.5), (("a",), 3.5)),
+             ("both last", {"a": (1.5, 3.5), "b": (1.5, 3.5)}, (("a", "b"), 1.5), (("a", "b"), 3.5)))
+
+
+class AsymmetricCElement(Handshake):
+    """gu_ac2p_x1: Q rises on the last of A and P, and falls on A alone, with P high or already low."""
+
+    cell = "gu_ac2p_x1"
+    inputs = ("a", "p")
+    cases = (("p last", {"a": (0.5, 3.5), "p": (1.5, 2.5)}, (("p",), 1.5), (("a",), 3.5)),
+             ("a last", {"p": (0.5, 3.5), "a": (1.5, 2.5)}, (("a",), 1.5), (("a",), 2.5)),
+             ("both last", {"a": (1.5, 3.5), "p": (1.5, 3.5)}, (("a", "p"), 1.5), (("a",), 3.5)))
+
+
+class Completion(Handshake):
+    """gu_cd2_x1: DONE rises on the last pair to become valid and falls on the last pair back to spacer."""
+
+    cell = "gu_cd2_x1"
+    inputs = ("a", "a_n", "b", "b_n")
+    output = "DONE"
+    held = {"DONE": "qn"}
+    cases = (("code 10, B last", {"a": (0.5, 2.5), "b_n": (1.5, 3.5)}, (("b_n",), 1.5), (("b_n",), 3.5)),
+             ("code 01, A last", {"b": (0.5, 2.5), "a_n": (1.5, 3.5)}, (("a_n",), 1.5), (("a_n",), 3.5)),
+             ("code 11, both last", {"a": (1.5, 3.5), "b": (1.5, 3.5)}, (("a", "b"), 1.5), (("a", "b"), 3.5)),
+             ("code 00, both last", {"a_n": (1.5, 3.5), "b_n": (1.5, 3.5)}, (("a_n", "b_n"), 1.5),
+              (("a_n", "b_n"), 3.5)))
+
+
+PLANS = {plan.cell: plan for plan in (DynamicXor(), TransmissionGateXor(), CElement(), AsymmetricCElement(),
+                                      Completion())}
 
 
 def deck(plan, point, netlist, title):

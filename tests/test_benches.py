@@ -593,6 +593,45 @@ def test_transmission_gate_plan_sets_every_code_up_before_pre():
     assert contention.PLANS["gu_tgedcvsl_xor2"].cell == "gu_tgedcvsl_xor2"
 
 
+def pwl_edges(line):
+    """(time in ns, level) pairs of a PWL line written by simulation.pwl at a supply of 1."""
+    words = line.split("PWL(")[1].rstrip(")").split()
+    return [(float(words[index].rstrip("n")), 0 if words[index + 1] == "0" else 1) for index in range(0, len(words), 2)]
+
+
+@pytest.mark.parametrize("plan, expected", [
+    # each case: the moments at which the output's trigger inputs switch, then the rise and fall triggers
+    (contention.AsymmetricCElement(), [((("p",), 1.5), (("a",), 3.5)), ((("a",), 1.5), (("a",), 2.5)),
+                                       ((("a", "p"), 1.5), (("a",), 3.5))]),
+    (contention.Completion(), [((("b_n",), 1.5), (("b_n",), 3.5)), ((("a_n",), 1.5), (("a_n",), 3.5)),
+                               ((("a", "b"), 1.5), (("a", "b"), 3.5)), ((("a_n", "b_n"), 1.5), (("a_n", "b_n"), 3.5))]),
+])
+def test_handshake_triggers_are_the_switching_edges(plan, expected):
+    assert [(rise, fall) for _, _, rise, fall in plan.cases] == expected
+    lines = {line.split()[0][1:].lower(): pwl_edges(line.replace("{vdd}", "1")) for line in plan.stimulus()}
+    assert set(lines) == set(plan.inputs)
+    for index, (label, moments, (rise_pins, rise_at), (fall_pins, fall_at)) in enumerate(plan.cases):
+        start = index * plan.span / NS
+        for pin in rise_pins:
+            assert (pytest.approx(start + rise_at), 0) in lines[pin]
+        for pin in fall_pins:
+            assert (pytest.approx(start + fall_at), 1) in lines[pin]
+
+        # no input rises after the rise trigger, and with the C-element fall every input is down by then
+        assert max(rise for rise, _ in moments.values()) == rise_at
+        if not isinstance(plan, contention.AsymmetricCElement):
+            assert max(fall for _, fall in moments.values()) == fall_at
+
+
+@pytest.mark.parametrize("cell", ["gu_ac2p_x1", "gu_cd2_x1"])
+def test_handshake_keeper_cut_reaches_its_node(cell):
+    text = schematic_netlist(cell)
+    plan = contention.PLANS[cell]
+    cut = simulation.cut_feedback(text, cell, plan.held)
+    keepers = [line.split() for line in cut.splitlines() if line.upper().startswith(("XMPK", "XMNK", "MPK", "MNK"))]
+    assert len(keepers) == 2 and {words[2].upper() for words in keepers} == {"VDD", "VSS"}
+
+
 # AGAINST A SECOND SIMULATION
 # The bench runs on the schematic with the kit's inverter here, since extraction comes later in CI.
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gudrel import build, cdl
-from gudrel.cells import PCELLS
+from gudrel import build, cdl, lef, pinaccess, primitives
+from gudrel.cells import PCELLS, gu_ac2p_x1
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(PCELLS)
@@ -158,6 +158,10 @@ def test_schematic_without_device_fails(tmp_path, capsys, monkeypatch):
     ("gu_dcvsl_xor2", "MN1", "w", "0.965"),
     ("gu_dcvsl_xor2", "MPP1", "w", "1.245"),
     ("gu_dcvsl_xor2", "MWP1", "l", "2.005"),
+    ("gu_ac2p_x1", "MNK", "w", "0.145"),
+    ("gu_ac2p_x1", "MPK", "l", "2.005"),
+    ("gu_cd2_x1", "MPBN", "w", "1.245"),
+    ("gu_cd2_x1", "MNK", "l", "0.125"),
 ])
 def test_size_outside_range_fails(tmp_path, capsys, monkeypatch, cell, device, field, value):
     schematic_copy(tmp_path, monkeypatch, cell, set_size(device, field, value))
@@ -241,3 +245,197 @@ def test_template_tool_with_wrong_kit_root_fails(tmp_path, capsys, monkeypatch):
     assert code == 1
     assert "GDS not found" in error and str(tmp_path / "nokit") in error
     assert not out.exists()
+
+
+# HANDSHAKE CELLS
+
+HANDSHAKE = {
+    "gu_ac2p_x1": ("MP1", "MN1", "MN2", "MPO", "MNO", "MPK", "MNK"),
+    "gu_cd2_x1": ("MNA", "MNAN", "MNB", "MNBN", "MPA", "MPAN", "MPB", "MPBN", "MPO", "MNO", "MPK", "MNK"),
+}
+# Ends of the size ranges that these cells are drawn for (NMOS 0.15 to 0.74 um wide, PMOS 0.15 to 1.0 um, keeper
+# L 0.13 to 2.0 um), with the keeper lengths as (MNK, MPK), and the cell width that each one gives, in sites.
+EXTREMES = {
+    "narrow": (0.15, 0.15, (0.13, 0.13), {"gu_ac2p_x1": 7, "gu_cd2_x1": 11}),
+    "narrow_long_keeper": (0.15, 0.15, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
+    "wide": (0.74, 1.0, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
+    "wide_short_keeper": (0.74, 1.0, (0.13, 0.13), {"gu_ac2p_x1": 6, "gu_cd2_x1": 11}),
+    "unequal_odd_keeper": (0.3, 0.5, (1.995, 0.135), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
+    "longer_pmos_keeper": (0.74, 1.0, (0.135, 0.5), {"gu_ac2p_x1": 7, "gu_cd2_x1": 11}),
+}
+
+
+def set_sizes(devices, nmos, pmos, keeper):
+    def edit(text):
+        for device in devices:
+            text = set_size(device, "w", nmos if device.startswith("MN") else pmos)(text)
+        for device, length in zip(("MNK", "MPK"), keeper):
+            text = set_size(device, "l", length)(text)
+        return text
+    return edit
+
+
+@pytest.mark.parametrize("extreme", sorted(EXTREMES))
+@pytest.mark.parametrize("cell", sorted(HANDSHAKE))
+def test_handshake_cell_extremes_keep_pin_access(tmp_path, monkeypatch, cell, extreme):
+    nmos, pmos, keeper, sites = EXTREMES[extreme]
+    copy = schematic_copy(tmp_path, monkeypatch, cell, set_sizes(HANDSHAKE[cell], nmos, pmos, keeper))
+    gds = build.build_cell(cell, tmp_path / "gds")
+    layout = read_gds(gds)
+    boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*BOUNDARY))).bbox()
+    assert boundary.width() == sites[cell] * 480
+    out = tmp_path / f"{cell}.lef"
+    lef.write_lef(str(gds), cell, str(out), lef.cdl_directions(str(copy), cell))
+    assert pinaccess.check(out) == []
+
+
+@pytest.mark.parametrize("cell, device, value", [
+    ("gu_ac2p_x1", "MNO", "0.87"), ("gu_ac2p_x1", "MP1", "1.13"), ("gu_cd2_x1", "MNB", "0.87"),
+    ("gu_cd2_x1", "MPO", "1.13"),
+])
+def test_handshake_size_at_channel_limit_builds(tmp_path, capsys, monkeypatch, cell, device, value):
+    widest = set_sizes(HANDSHAKE[cell], 0.74, 1.0, (1.0, 1.0))
+    schematic_copy(tmp_path, monkeypatch, cell, lambda text: set_size(device, "w", value)(widest(text)))
+    out = tmp_path / "gds"
+    code, error = run(capsys, cell, "--out", out)
+    assert code == 0, error
+    assert contents(out) == [f"{cell}.gds"]
+
+
+@pytest.mark.parametrize("cell, device, value", [
+    ("gu_ac2p_x1", "MNO", "0.875"), ("gu_ac2p_x1", "MP1", "1.135"), ("gu_cd2_x1", "MNB", "0.875"),
+    ("gu_cd2_x1", "MPO", "1.135"), ("gu_cd2_x1", "MNK", "0.96"),
+])
+def test_handshake_size_past_channel_limit_fails(tmp_path, capsys, monkeypatch, cell, device, value):
+    widest = set_sizes(HANDSHAKE[cell], 0.74, 1.0, (1.0, 1.0))
+    schematic_copy(tmp_path, monkeypatch, cell, lambda text: set_size(device, "w", value)(widest(text)))
+    out = tmp_path / "gds"
+    code, error = run(capsys, cell, "--out", out)
+    assert code == 1
+    assert re.search(rf"{cell}: the channel between y=\S+ and y=\S+ is too narrow", error)
+    assert contents(out) == []
+
+
+# Channel levels: 0.39 um from the qn wire to the output wire, plus twice the clearance (0.28 um) to the rows.
+@pytest.mark.parametrize("p_bottom, fits", [(2.15, True), (2.145, False)])
+def test_narrowest_channel(p_bottom, fits):
+    if fits:
+        assert gu_ac2p_x1.channel_levels("x", 1.2, p_bottom) == pytest.approx((1.48, 1.675, 1.87))
+    else:
+        with pytest.raises(build.LayoutError, match="x: the channel between y=1.200 and y=2.145 is too narrow"):
+            gu_ac2p_x1.channel_levels("x", 1.2, p_bottom)
+
+
+@pytest.mark.parametrize("floor, low", [(1.5, 1.5), (1.45, 1.48)])
+def test_channel_floor_takes_the_higher_level(floor, low):
+    assert gu_ac2p_x1.channel_levels("x", 1.2, 2.5, floor=floor)[0] == pytest.approx(low)
+
+
+def strips(*rows):
+    return {"contacts": {f"net{index}": [row] for index, row in enumerate(rows)}}
+
+
+# Input pins: the lowest landing of a low pin and the highest of a high pin are 0.38 um apart at least.
+@pytest.mark.parametrize("p_strip, fits", [(2.23, True), (2.225, False)])
+def test_input_pins_need_two_landings(p_strip, fits):
+    geometry = strips(("n", 0.3, 0.5, 1.2), ("p", 0.3, p_strip, 3.2))
+    levels = (1.5, 1.7, 1.9)
+    if fits:
+        assert gu_ac2p_x1.pin_limits("x", geometry, levels) == (pytest.approx((1.38, 1.95)),
+                                                               pytest.approx((1.45, 2.05)))
+    else:
+        with pytest.raises(build.LayoutError, match="x: no room for the input pins"):
+            gu_ac2p_x1.pin_limits("x", geometry, levels)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_pins_clear_the_highest_and_lowest_strips(order):
+    rows = [("n", 0.3, 0.5, 1.0), ("n", 1.3, 0.5, 1.15), ("p", 0.3, 2.4, 3.2), ("p", 1.3, 2.35, 3.2)]
+    geometry = strips(*rows[::order])
+    low_pin, high_pin = gu_ac2p_x1.pin_limits("x", geometry, (1.5, 1.75, 2.0))
+    assert (low_pin[0], high_pin[1]) == pytest.approx((1.33, 2.17))
+
+
+def test_input_pins_clear_a_wire_above_the_strips():
+    geometry = strips(("n", 0.3, 0.5, 0.76), ("p", 0.3, 2.4, 3.2))
+    assert gu_ac2p_x1.pin_limits("x", geometry, (1.5, 1.75, 2.0), metal_top=1.1)[0][0] == pytest.approx(1.28)
+
+
+def test_input_pins_without_pmos_strip_fail():
+    with pytest.raises(build.LayoutError, match="x: no PMOS contact strip"):
+        gu_ac2p_x1.pin_limits("x", strips(("n", 0.3, 0.5, 1.2)), (1.5, 1.7, 1.9))
+
+
+# Pin spans: the wire and a Via1 landing (0.21 um of Metal1) on the nearest 0.48 um track.
+@pytest.mark.parametrize("x, span", [(0.48, (0.375, 0.585)), (0.515, (0.375, 0.595)), (0.72, (0.375, 0.8)),
+                                     (0.725, (0.645, 1.065))])
+def test_pin_span_takes_the_nearest_track(x, span):
+    assert gu_ac2p_x1.pin_span(x) == pytest.approx(span)
+
+
+def test_inputs_are_spread_for_their_contacts_and_pins():
+    device = gu_ac2p_x1.sized({"MA": (0.5, 0.13), "MB": (0.5, 0.13)})
+    cols = [
+        primitives.Column("diffusion", nmos=primitives.Node("VSS")),
+        primitives.Column("gate", nmos=device("MA", "A")),
+        primitives.Column("diffusion", nmos=primitives.Node("n1", contact=False)),
+        primitives.Column("gate", nmos=device("MB", "B")),
+        primitives.Column("diffusion", nmos=primitives.Node("Y")),
+    ]
+    last = gu_ac2p_x1.align_inputs(cols, [1, 3])
+    first = gu_ac2p_x1.pin_span(cols[1].centre)
+    assert cols[3].centre - cols[1].centre >= 0.48 - 1e-9
+    assert last[0] - first[1] >= 0.18 - 1e-9
+    assert cols[2].x1 - cols[2].x0 == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("spans, space", [
+    ([(0.0, 0.295)], 0.18), ([(0.0, 0.3)], 0.22), ([(0.0, 0.21), (1.0, 1.3)], 0.22), ([(1.0, 1.3), (0.0, 0.21)], 0.22),
+])
+def test_wide_pin_keeps_the_wide_line_space(spans, space):
+    assert gu_ac2p_x1.spacing(*spans) == pytest.approx(space)
+
+
+@pytest.mark.parametrize("length, pad", [(0.13, 0.0), (0.135, 0.005), (1.995, 0.005), (2.0, 0.0)])
+def test_odd_gate_length_gives_the_diffusions_beside_it_a_step(length, pad):
+    device = gu_ac2p_x1.sized({"MK": (0.15, length), "MO": (0.15, 0.13)})
+    cols = [
+        primitives.Column("diffusion", nmos=primitives.Node("qn")),
+        primitives.Column("gate", nmos=device("MO", "a"), pmos=device("MK", "b")),
+        primitives.Column("diffusion", nmos=primitives.Node("VSS")),
+    ]
+    gu_ac2p_x1.allow_for_odd_lengths(cols)
+    assert (cols[0].pad_right, cols[2].pad_right) == (pytest.approx(pad), pytest.approx(pad))
+
+
+@pytest.mark.parametrize("nmos, pmos", [((1.0, 3.0), (1.935, 2.065)), ((1.935, 2.065), (1.0, 3.0))])
+def test_joined_gates_keep_the_shorter_length(layout_cell, nmos, pmos):
+    drawer = primitives.Drawer(layout_cell)
+    gates = {"MN": (*nmos, 0.3, 1.4), "MP": (*pmos, 2.5, 3.48)}
+    assert gu_ac2p_x1.join_gates(drawer, gates, "MN", "MP") == pytest.approx(2.0)
+    poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0)))
+    assert poly.bbox() == db.Box(1935, 1390, 2065, 2510)
+
+
+@pytest.fixture
+def layout_cell():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    yield layout.create_cell("probe")
+
+
+# A gate longer than the line that joins it to the other row, ending less than Gat_b (0.18 um) from the contact pad
+# (y 1.87 to 2.17 here), has the gap filled.
+@pytest.mark.parametrize("longer, end, filled", [
+    ("MP", 2.345, True), ("MP", 2.35, False), ("MN", 1.695, True), ("MN", 1.69, False),
+])
+def test_gate_contact_fills_a_gap_beside_a_longer_gate(layout_cell, longer, end, filled):
+    short, long = (1.935, 2.065), (1.75, 2.25)
+    nmos_top, pmos_bottom = (1.4, end) if longer == "MP" else (end, 2.6)
+    gates = {"MN": (*(long if longer == "MN" else short), 0.3, nmos_top),
+             "MP": (*(long if longer == "MP" else short), pmos_bottom, 3.48)}
+    drawer = primitives.Drawer(layout_cell)
+    assert gu_ac2p_x1.gate_contact(drawer, gates, "MN", "MP", 2.02, "horizontal") == pytest.approx(2.0)
+    poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).merged()
+    y0, y1 = (2170, round(end * 1000)) if longer == "MP" else (round(end * 1000), 1870)
+    assert (db.Region(db.Box(1870, y0, 2130, y1)) - poly).is_empty() == filled

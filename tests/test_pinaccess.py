@@ -51,7 +51,7 @@ def shapes():
 
 
 # COMMITTED VIEWS
-@pytest.mark.parametrize("cell", ["gu_c2_x1", "gu_dcvsl_xor2"])
+@pytest.mark.parametrize("cell", ["gu_c2_x1", "gu_dcvsl_xor2", "gu_ac2p_x1", "gu_cd2_x1"])
 def test_committed_cells_have_landings(cell):
     assert pinaccess.check(ROOT / "lef" / f"{cell}.lef") == []
 

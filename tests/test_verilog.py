@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COUNT = re.compile(r"^(tb_\w+): (\d+) checks, (\d+) mismatches$", re.M)
 
-CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 551, "gu_tgedcvsl_xor2": 416}
+CHECKS = {"gu_c2_x1": 6144, "gu_dcvsl_xor2": 551, "gu_tgedcvsl_xor2": 416, "gu_ac2p_x1": 6144, "gu_cd2_x1": 12960}
 DIRECTIONS = {"I": "input", "O": "output"}
 
 
@@ -79,6 +79,22 @@ def test_yosys_reads_model(cell, tmp_path):
 FAULTS = {
     "c2_without_hold": ("gu_c2_x1", "  gu_c2_x1_state state (Q, A, B);", "  and (Q, A, B);"),
     "c2_starts_low": ("gu_c2_x1", "  input a, b;\n", "  input a, b;\n  initial q = 1'b0;\n"),
+    "ac2p_without_hold": ("gu_ac2p_x1", "  gu_ac2p_x1_state state (Q, A, P);", "  and (Q, A, P);"),
+    "ac2p_fall_needs_p": ("gu_ac2p_x1", "     0 ? : ? : 0;\n", "     0 0 : ? : 0;\n     0 1 : ? : -;\n"),
+    "ac2p_starts_low": ("gu_ac2p_x1", "  input a, p;\n", "  input a, p;\n  initial q = 1'b0;\n"),
+    "cd2_without_hold": (
+        "gu_cd2_x1", "  gu_cd2_x1_state state (DONE, A, A_N, B, B_N);", "  assign DONE = (A | A_N) & (B | B_N);"
+    ),
+    "cd2_illegal_ignored": (
+        "gu_cd2_x1",
+        "     1  ?  1  ?  : ? : 1;\n     1  ?  ?  1  : ? : 1;\n     ?  1  1  ?  : ? : 1;\n     ?  1  ?  1  : ? : 1;\n",
+        "     1  0  1  0  : ? : 1;\n     1  0  0  1  : ? : 1;\n     0  1  1  0  : ? : 1;\n     0  1  0  1  : ? : 1;\n",
+    ),
+    "cd2_one_pair_clears": ("gu_cd2_x1", "     0  0  ?  ?  : 0 : 0;", "     0  0  ?  ?  : ? : 0;"),
+    "cd2_x_taken_low": (
+        "gu_cd2_x1", "     1  ?  ?  ?  : 1 : 1;", "     1  ?  ?  ?  : 1 : 1;\n     1  x  0  x  : 0 : 0;"
+    ),
+    "cd2_starts_low": ("gu_cd2_x1", "  input a, a_n, b, b_n;\n", "  input a, a_n, b, b_n;\n  initial q = 1'b0;\n"),
     "dcvsl_combinational": (
         "gu_dcvsl_xor2",
         "  gu_dcvsl_xor2_rail rail (Y, PRE, pull_y, Y_N, illegal);\n  gu_dcvsl_xor2_rail rail_n (Y_N, PRE, pull_y_n, Y, illegal);",

@@ -17,13 +17,13 @@ def known_cells():
     return DRAW
 
 
-def sizes_from_schematic(cell, devices):
+def sizes_from_schematic(cell, devices, fingers=None):
     schematic = cdl.read(cell)
     sizes = {}
     for name in devices:
         device = schematic.device(name)
         try:
-            check_device(name, device.kind, device.w, device.l)
+            check_device(name, device.kind, device.w, device.l, (fingers or {}).get(name, 1))
         except LayoutError as error:
             raise LayoutError(f"{cell}: {error}") from None
         sizes[name] = (device.w, device.l)
@@ -35,7 +35,7 @@ def build_cell(cell, out_dir):
     if cell not in cells:
         raise LayoutError(f"unknown cell {cell}; known cells are {', '.join(sorted(cells))}")
     from gudrel.cells import PCELLS
-    sizes = sizes_from_schematic(cell, PCELLS[cell].devices)
+    sizes = sizes_from_schematic(cell, PCELLS[cell].devices, PCELLS[cell].fingers)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)

@@ -40,10 +40,11 @@ def check_range(name, value, low, high):
         raise LayoutError(f"{name} = {value} is off the {GRID} um grid")
 
 
-def check_device(name, kind, width, length):
+def check_device(name, kind, width, length, fingers=1):
+    """A device drawn as fingers of equal width, each of which must fit its row."""
     if kind not in ROW_WIDTH:
         raise LayoutError(f"{name} kind must be n or p, not {kind}")
-    check_range(f"{name} w", width, RULES["Act_a"], ROW_WIDTH[kind])
+    check_range(f"{name} w", width, fingers * RULES["Act_a"], fingers * ROW_WIDTH[kind])
     check_range(f"{name} l", length, RULES["Gat_a"], 2.0)
 
 

@@ -174,7 +174,7 @@ def test_size_outside_range_fails(tmp_path, capsys, monkeypatch, cell, device, f
 
 @pytest.mark.parametrize("cell, device, value", [
     ("gu_dcvsl_xor2", "MN1", "0.75"), ("gu_dcvsl_xor2", "MPP1", "0.75"), ("gu_dcvsl_xor2", "MNX2", "0.75"),
-    ("gu_dcvsl_xor2", "MNF", "0.96"), ("gu_tgedcvsl_xor2", "MNT1", "0.75"), ("gu_tgedcvsl_xor2", "MNF", "0.75"),
+    ("gu_dcvsl_xor2", "MNF", "0.96"), ("gu_tgedcvsl_xor2", "MNT1", "0.75"), ("gu_tgedcvsl_xor2", "MNF", "1.5"),
     ("gu_tgedcvsl_xor2", "MTN3", "0.5"), ("gu_tgedcvsl_xor2", "MIN2", "0.5"), ("gu_tgedcvsl_xor2", "MTP2", "0.65"),
     ("gu_tgedcvsl_xor2", "MIP1", "0.6"),
 ])
@@ -189,7 +189,7 @@ def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, cell, devic
 @pytest.mark.parametrize("cell, device, value", [
     ("gu_dcvsl_xor2", "MN1", "0.755"), ("gu_dcvsl_xor2", "MPP1", "0.755"), ("gu_dcvsl_xor2", "MSP2", "0.755"),
     ("gu_dcvsl_xor2", "MN1", "0.96"), ("gu_dcvsl_xor2", "MPP1", "1.24"), ("gu_tgedcvsl_xor2", "MNT2", "0.755"),
-    ("gu_tgedcvsl_xor2", "MNF", "0.755"),
+    ("gu_tgedcvsl_xor2", "MNF", "1.51"),
     ("gu_tgedcvsl_xor2", "MTN3", "0.505"), ("gu_tgedcvsl_xor2", "MIN2", "0.505"),
     ("gu_tgedcvsl_xor2", "MTP2", "0.655"), ("gu_tgedcvsl_xor2", "MIP1", "0.605"),
 ])
@@ -202,12 +202,13 @@ def test_size_past_routing_limit_fails(tmp_path, capsys, monkeypatch, cell, devi
     assert contents(out) == []
 
 
-def test_foot_off_the_finger_grid_fails(tmp_path, capsys, monkeypatch):
-    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2", set_size("MNF", "w", "0.745"))
+@pytest.mark.parametrize("cell", ["gu_dcvsl_xor2", "gu_tgedcvsl_xor2"])
+def test_foot_off_the_finger_grid_fails(tmp_path, capsys, monkeypatch, cell):
+    schematic_copy(tmp_path, monkeypatch, cell, set_size("MNF", "w", "0.745"))
     out = tmp_path / "gds"
-    code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
+    code, error = run(capsys, cell, "--out", out)
     assert code == 1
-    assert "gu_dcvsl_xor2: MNF w = 0.745 cannot be split into two fingers on the grid" in error
+    assert f"{cell}: MNF w = 0.745 cannot be split into two fingers on the grid" in error
     assert contents(out) == []
 
 

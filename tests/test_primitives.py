@@ -308,6 +308,15 @@ def test_check_device(kind, w, l, message):
             primitives.check_device("MX", kind, w, l)
 
 
+@pytest.mark.parametrize("w, message", [(1.92, None), (1.925, "MX w = 1.925"), (0.3, None), (0.295, "MX w = 0.295")])
+def test_check_device_allows_a_row_width_per_finger(w, message):
+    if message is None:
+        primitives.check_device("MX", "n", w, 0.13, fingers=2)
+    else:
+        with pytest.raises(LayoutError, match=re.escape(message)):
+            primitives.check_device("MX", "n", w, 0.13, fingers=2)
+
+
 # THROUGH THE LIBRARY
 
 def library_cell(layout, name, parameters):

@@ -1,14 +1,14 @@
 .SUBCKT gu_tgedcvsl_xor2 PRE A A_N B B_N Y Y_N VDD VSS
 *.PININFO PRE:I A:I A_N:I B:I B_N:I Y:O Y_N:O VDD:B VSS:B
-MPP1 Y PRE VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MPP2 Y_N PRE VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
+MPP1 Y PRE VDD VDD sg13_lv_pmos m=1 w=0.75u l=0.13u ng=1
+MPP2 Y_N PRE VDD VDD sg13_lv_pmos m=1 w=0.75u l=0.13u ng=1
 MPK1 Y Y_N VDD VDD sg13_lv_pmos m=1 w=0.2u l=0.13u ng=1
 MPK2 Y_N Y VDD VDD sg13_lv_pmos m=1 w=0.2u l=0.13u ng=1
 MNX1 Y Y_N ty VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MNX2 Y_N Y tn VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MNT1 ty fn foot VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNT2 tn f foot VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNF foot PRE VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNT1 ty fn foot VSS sg13_lv_nmos m=1 w=0.75u l=0.13u ng=1
+MNT2 tn f foot VSS sg13_lv_nmos m=1 w=0.75u l=0.13u ng=1
+MNF foot PRE VSS VSS sg13_lv_nmos m=1 w=1.5u l=0.13u ng=1
 MTN1 f A_N B VSS sg13_lv_nmos m=1 w=0.4u l=0.13u ng=1
 MTP1 f ani B VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
 MTN2 f A B_N VSS sg13_lv_nmos m=1 w=0.4u l=0.13u ng=1

@@ -22,6 +22,7 @@ class CellPCell(db.PCellDeclarationHelper):
 
     schematic_name = None
     devices = ()
+    fingers = {}                # devices drawn as more than one finger
 
     def __init__(self):
         super().__init__()
@@ -41,7 +42,7 @@ class CellPCell(db.PCellDeclarationHelper):
         schematic = cdl.read(self.schematic_name)
         sizes = self.sizes()
         for name, (w, l) in sizes.items():
-            check_device(name, schematic.device(name).kind, w, l)
+            check_device(name, schematic.device(name).kind, w, l, self.fingers.get(name, 1))
         self.draw(Drawer(self.cell), sizes)
 
 

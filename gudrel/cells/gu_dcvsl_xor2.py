@@ -127,6 +127,7 @@ def draw(drawer, sizes):
 class GuDcvslXor2(CellPCell):
     schematic_name = NAME
     devices = DEVICES
+    fingers = {"MNF": 2}
 
     def draw(self, drawer, sizes):
         draw(drawer, sizes)

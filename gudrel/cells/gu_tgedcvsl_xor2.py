@@ -2,7 +2,7 @@ from gudrel import template
 from gudrel.cells.base import TRACK, CellPCell, join_gates, sites_for
 from gudrel.cells.dynamic import (HALF_M1, PRE_LEVEL, SINGLE_FINGER, STRAP, Wiring, check_widths, core_columns,
                                   draw_core, draw_precharge, output_pins, sized)
-from gudrel.primitives import EDGE_ACTIV, Column, LayoutError, Matrix, Node, frame, snap
+from gudrel.primitives import EDGE_ACTIV, EDGE_METAL1, Column, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
 NAME = "gu_tgedcvsl_xor2"
@@ -51,13 +51,16 @@ def columns(sizes, shifts=None):
         column.label = name
         return column
 
+    foot_finger = snap(sizes["MNF"][0] / 2)
     return core_columns(sizes) + [
         Column("space", width=0.3),
 
-        # foot
+        # foot, two fingers of half width
         tree("diffusion", Node("VSS")),
-        tree("gate", device("MNF", "PRE")),
+        tree("gate", device("MNF", "PRE", width=foot_finger)),
         tree("diffusion", Node("foot")),
+        tree("gate", device("MNF", "PRE", width=foot_finger, label="MNF_b")),
+        tree("diffusion", Node("VSS")),
         space("tree"),
 
         # tree
@@ -100,28 +103,38 @@ def columns(sizes, shifts=None):
 
 
 def check_levels(sizes):
-    limits = {}
+    limits = {"MNF": 2 * SINGLE_FINGER}
     for name in BLOCK:
         limits[name] = {"MTP": BLOCK_P_WIDTH, "MIP": INVERTER_P_WIDTH}.get(name[:3], BLOCK_N_WIDTH)
     check_widths(NAME, sizes, limits)
+    if abs(sizes["MNF"][0] / 2 / RULES["grid"] - round(sizes["MNF"][0] / 2 / RULES["grid"])) > 1e-6:
+        raise LayoutError(f"{NAME}: MNF w = {sizes['MNF'][0]} cannot be split into two fingers on the grid")
 
 
 # PIN COLUMNS
-# A pin covers its Metal1 column and an on-track landing, so each of these columns is moved onto a Metal2
-# track by widening the space before it.
-PIN_SLACK = 0.1
-ALIGNED = (("inverter_a_n", "VSS", 0), ("between_a_n", "B_N", 0), ("inverter_a", "VSS", -1))
+# A pin covers its Metal1 column and an on-track landing, so each of these columns is moved, by widening the
+# space before it, until a Metal2 track lies within the reach that its neighbours leave on either side.
+ALIGNED = (("inverter_a_n", "VSS", 0, (-0.1, 0.24)), ("between_a_n", "B_N", 0, (-0.09, 0.09)),
+           ("inverter_a", "VSS", -1, (-0.24, 0.0)))
+
+
+def shift_to_track(x, reach):
+    """Least move to the right after which a Metal2 track lies within reach of x."""
+    for steps in range(round(TRACK / RULES["grid"]) + 1):
+        moved = x + steps * RULES["grid"] - template.M2_TRACK_OFFSET
+        offset = round(moved / TRACK) * TRACK - moved
+        if reach[0] - 1e-9 <= offset <= reach[1] + 1e-9:
+            return snap(steps * RULES["grid"])
+    raise LayoutError(f"{NAME}: no Metal2 track within {reach} of x={x:.3f}")
 
 
 def place(sizes):
     shifts = {}
-    for space_name, net, which in ALIGNED:
+    for space_name, net, which, reach in ALIGNED:
         matrix = Matrix(columns(sizes, shifts))
         matrix.place(EDGE_ACTIV)
-        x = pin_column(matrix, space_name, net, which) - template.M2_TRACK_OFFSET
-        nearest = round(x / TRACK) * TRACK
-        if abs(x - nearest) > PIN_SLACK:
-            shifts[space_name] = snap(shifts.get(space_name, 0.0) + (-x) % TRACK)
+        x = pin_column(matrix, space_name, net, which)
+        shifts[space_name] = snap(shifts.get(space_name, 0.0) + shift_to_track(x, reach))
     matrix = Matrix(columns(sizes, shifts))
     return matrix, matrix.place(EDGE_ACTIV)
 
@@ -179,8 +192,13 @@ def draw(drawer, sizes):
     wiring.metal1([(feet[0][1], LINK_LEVEL), (feet[-1][1], LINK_LEVEL)], "foot")
 
     # PRECHARGE
+    # The two foot fingers are joined by a strap above the foot column, which carries the contact.
     pre_contacts = draw_precharge(wiring, core)
-    x_pre = wiring.poly_to("MNF", PRE_TREE_LEVEL + STRAP / 2)
+    x_pre = feet[0][1]
+    for name in ("MNF", "MNF_b"):
+        wiring.poly_to(name, PRE_TREE_LEVEL + STRAP / 2)
+    x_fingers = [wiring.gate(name)[0] for name in ("MNF", "MNF_b")]
+    wiring.poly_strap(x_fingers[0], x_fingers[1], PRE_TREE_LEVEL, height=2 * PAD)
     wiring.poly_contact("PRE", x_pre, PRE_TREE_LEVEL, metal="vertical")
     wiring.via("PRE", x_pre, PRE_TREE_LEVEL)
     x_first_foot = min(c[1] for c in wiring.contacts("VSS", "n") if c[1] > core.x_yns)
@@ -242,7 +260,7 @@ def draw(drawer, sizes):
     wiring.pin_on_track("A_N", x_supply_a_n, low, high, join=True)
     wiring.poly_strap(x_inverter_a, x_supply_a, F_LEVEL, height=2 * PAD)
     wiring.poly_contact("A", x_supply_a, F_LEVEL, metal="vertical")
-    wiring.pin_on_track("A", x_supply_a, low, high, join=True)
+    wiring.pin_on_track("A", x_supply_a, low, high, span=(0, cell_width - EDGE_METAL1), join=True)
     wiring.pin_on_track("B_N", x_b_n, low, high, join=True)
     wiring.pin_on_track("PRE", x_pre, PRE_TREE_LEVEL - PAD, PIN_TOP, join=True)
 
@@ -253,6 +271,7 @@ def draw(drawer, sizes):
 class GuTgedcvslXor2(CellPCell):
     schematic_name = NAME
     devices = DEVICES
+    fingers = {"MNF": 2}
 
     def draw(self, drawer, sizes):
         draw(drawer, sizes)

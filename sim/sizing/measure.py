@@ -93,6 +93,35 @@ def window_max(time, wave, start, stop):
     return float(window(time, wave, start, stop).max())
 
 
+def window_mean(time, wave, start, stop):
+    """Time average of wave from start to stop, trapezoidal between samples."""
+    _check_time(time, start)
+    _check_time(time, stop)
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} to {stop:.4g}")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = window(time, wave, start, stop)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(moments)) / (stop - start))
+
+
+def settle(time, wave, level, above, start, stop):
+    """Time from start at which wave last enters its band (at or above level, or at or below it)."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = window(time, wave, start, stop)
+    good = values >= level if above else values <= level
+    if not good[-1]:
+        raise MeasureError(f"not {'above' if above else 'below'} {level:.4g} by {stop:.4g}")
+    outside = np.flatnonzero(~good)
+    if not outside.size:
+        return 0.0
+    index = outside[-1]
+    before, after = values[index], values[index + 1]
+    moment = moments[index] + (level - before) / (after - before) * (moments[index + 1] - moments[index])
+    return float(moment - start)
+
+
 # SUMMARIES
 
 def worst(records, key, greatest=True):
@@ -128,6 +157,8 @@ def deck_measures(log, names, error=MeasureError):
 
 def agree(what, figure, second, tolerance, error=MeasureError):
     relative, absolute = tolerance
+    if not isinstance(figure, (int, float)):
+        raise error(f"{what} has no value to set against deck meas {second:.6g}")
     if not abs(figure - second) <= max(absolute, relative * abs(second)):
         raise error(f"{what} {figure:.6g} disagrees with deck meas {second:.6g}")
     return {"figure": what, "runner": figure, "deck": second}

@@ -1,6 +1,6 @@
-# Device sizing of gu_dcvsl_xor2 and gu_c2_x1
+# Device sizing of the central cells
 
-We sized both central cells for 1.2 V on their schematics in ngspice with the kit's lv models. Each size is written once, in the cell's CDL, and the layout reads it from there by device name. Every figure below is pre-layout. The schematic diffusion areas follow the kit model's single-finger default, so the internal nodes of the stacks carry more capacitance than the drawn stacks with shared diffusion. Wiring is only in the stated loads.
+We sized the five central cells for 1.2 V on their schematics in ngspice with the kit's lv models, gu_dcvsl_xor2 and gu_c2_x1 first and gu_tgedcvsl_xor2, gu_ac2p_x1 and gu_cd2_x1 after them. Each size is written once, in the cell's CDL, and the layout reads it from there by device name. Every figure below is pre-layout. The schematic diffusion areas follow the kit model's single-finger default, so the internal nodes of the stacks carry more capacitance than the drawn stacks with shared diffusion. Wiring is only in the stated loads.
 
 ## gu_dcvsl_xor2
 
@@ -47,9 +47,74 @@ Because the cells are single-finger on a fixed 3.78 um row, W does not change th
 - The output inverter is at the limits, close to the kit's sg13g2_inv_1 (1.12/0.74 um).
 - The keeper has minimum W and maximum L.
 
+## gu_tgedcvsl_xor2
+
+The cell is the TG-EDCVSL XOR-XNOR2 of the first reference paper (section 3.1) on the rail core of gu_dcvsl_xor2. Its tree is two NMOS over the foot. Their gates f and fn come from a block of four transmission gates, whose PMOS are driven by local inverters on A and A_N, so every transmission gate is off while A is at spacer. A valid code must be set up on both pairs before PRE rises.
+
+| Device | Role | W (um) | L (um) |
+|---|---|---|---|
+| MPP1, MPP2 | precharge | 0.75 | 0.13 |
+| MPK1, MPK2 | cross-coupled PMOS keepers | 0.20 | 0.13 |
+| MNX1, MNX2 | cross-coupled NMOS | 0.60 | 0.13 |
+| MNT1, MNT2 | tree, gates fn and f | 0.75 | 0.13 |
+| MNF | foot | 1.50 | 0.13 |
+| MTN1 to MTN4 | transmission-gate NMOS, gates A and A_N | 0.40 | 0.13 |
+| MTP1 to MTP4 | transmission-gate PMOS, gates ai and ani | 0.50 | 0.13 |
+| MIN1, MIN2 | local inverter NMOS | 0.30 | 0.13 |
+| MIP1, MIP2 | local inverter PMOS | 0.45 | 0.13 |
+| MSP1, MSP2 | staticizer sense PMOS | 0.15 | 0.13 |
+| MSN1, MSN2 | staticizer sense NMOS | 0.15 | 0.13 |
+| MWP1, MWP2 | staticizer weak PMOS | 0.15 | 1.00 |
+| MWN1, MWN2 | staticizer weak NMOS | 0.15 | 1.00 |
+
+- The tree is three devices high, and the foot sets most of the evaluate delay. MNF sits at its layout limit of 1.5 um, which needs two fingers in the layout, and MNT at 0.75 um. Against MNT and MNF at 0.74 um, this took the evaluate delay at typ and light load from 92 to 78 ps. With MNF at 0.75 um, the widest single finger, it was 91 ps at light load and 139 ps at fo4, against 78 and 117 ps.
+- MNX stays at 0.6 um. At 0.75 um the dip at typ and light load grew from 8.7% to 11.1% of VDD and the delay fell by only 1.4 ps. At 0.45 um the delay grew by 3.4 ps.
+- MPP is at its limit of 0.75 um. Against 0.7 um, the precharge push-out at fs 1.08 V -40 C and fo4 fell from 21.9% to 20.4%, and the precharge delay from 149 to 139 ps.
+- The transmission gates and local inverters keep their drawn sizes. With all of them at their limits (0.5 and 0.6 um), the setup at typ was 6 ps shorter and the evaluate delay changed by less than 1 ps, while the A pair would drive more gate.
+- The staticizer is that of gu_dcvsl_xor2. A weak device L of 1.5 or 2.0 um lowered the precharge push-out at fs 1.08 V -40 C and fo4 to 17.4% and 15.5%, but the rail took 5 and 12 ps longer to reach 90% of VDD.
+
+These trends come from exploratory runs of the same decks with sizes overridden in a scratch script, as for the first two cells. The cell has 29 devices with 12.4 um of total gate width (5.4 um PMOS, 7.0 um NMOS).
+
+## gu_ac2p_x1
+
+Q rises when A and P are both high and falls when A is low. P is in the NMOS stack only.
+
+| Device | Role | W (um) | L (um) |
+|---|---|---|---|
+| MP1 | pull-up, gate A | 1.00 | 0.13 |
+| MN1, MN2 | NMOS stack, gates A and P | 0.74 | 0.13 |
+| MPO | output inverter PMOS | 1.00 | 0.13 |
+| MNO | output inverter NMOS | 0.74 | 0.13 |
+| MPK | keeper PMOS | 0.15 | 1.00 |
+| MNK | keeper NMOS | 0.15 | 1.00 |
+
+- The NMOS stack is at its limit. Against 0.6 um, the rise at typ and light load fell from 94 to 85 ps, and the rise push-out stayed within 1 point.
+- The single PMOS pull-up at 1.0 um gives a fall push-out of at most 23.0% (fs 1.08 V -40 C, light).
+- The keeper keeps L 1.0 um. With MNK at L 2.0 um the fall push-out at fs 1.08 V -40 C and light load rose from 23.4% to 31.4%, because the gate-channel capacitance of a long keeper couples Q back onto qn, and the keeper-less twin does not have it. L 0.7 um gave a result within 1 point of L 1.0 um.
+
+## gu_cd2_x1
+
+DONE rises when both pairs are valid and falls when both are at spacer. The pull-down is the OR of each pair in series, and the pull-up is a stack of all four input PMOS, with MPA at VDD and MPBN at qn.
+
+| Device | Role | W (um) | L (um) |
+|---|---|---|---|
+| MNA, MNAN | pull-down, A pair | 0.60 | 0.13 |
+| MNB, MNBN | pull-down, B pair | 0.60 | 0.13 |
+| MPA, MPAN, MPB, MPBN | PMOS stack | 1.00 | 0.13 |
+| MPO | output inverter PMOS | 1.00 | 0.13 |
+| MNO | output inverter NMOS | 0.74 | 0.13 |
+| MPK | keeper PMOS | 0.15 | 1.00 |
+| MNK | keeper NMOS | 0.15 | 2.00 |
+
+- DONE falls through the four-high PMOS stack against MNK. The stack is at its limit and MNK is the weakest device the layout allows. Against MNK at L 1.0 um, the fall push-out at fs 1.08 V -40 C and light load fell from 97.8% to 61.5%. L 1.3 and 1.6 um gave 74.9% and 65.9%. The edge still misses its 30% bound (see Open points).
+- MPK keeps L 1.0 um. At L 2.0 um the rise push-out at typ and light load grew from 19.0% to 23.9%.
+- The NMOS stack stays at 0.6 um. At 0.74 um the rise at typ and light load was 12 ps faster but the fall, the slower edge, was 8 ps slower.
+- A weaker MPO (0.7 or 0.5 um) lowers the switching point of the output, but it raised the fall push-out at fs 1.08 V -40 C and light load to 65.7% and 69.4%.
+- With the stack at 2.0 um, twice the layout limit, the same push-out was still 37.1%, so no stack width within reach meets 30%.
+
 ## Testbenches
 
-The decks are `sim/sizing/dcvsl_eval.cir`, `dcvsl_hold.cir`, `c2_eval.cir` and `c2_hold.cir`. `sim/sizing/run.py` does the following for each run:
+The decks are `sim/sizing/dcvsl_eval.cir`, `dcvsl_hold.cir`, `c2_eval.cir` and `c2_hold.cir` for the first two cells, and `tg_eval.cir`, `tg_hold.cir`, `ac2p_eval.cir`, `ac2p_hold.cir`, `cd2_eval.cir` and `cd2_hold.cir` for the other three. `sim/sizing/run.py` does the following for each run:
 
 - converts the cell's CDL to an ngspice subcircuit, after checking every device against the layout limits
 - writes the stimulus
@@ -60,10 +125,13 @@ The folder is `build/sizing/DECK-CORNER-SUPPLY-TEMP-LOAD-VARIANT`, with `-seedN`
 
 ```
 $PYTHON_EXE sim/sizing/run.py dcvsl c2 hold mismatch --jobs 6
-$PYTHON_EXE -m pytest sim/sizing
+$PYTHON_EXE sim/sizing/run.py tg ac2p cd2 --jobs 2
+build/venv/bin/python -m pytest sim/sizing
 ```
 
-The full set is 324 runs and took 553 s wall time on six workers.
+The first set is 324 runs and took 553 s wall time on six workers. The second is 175 runs (tg 73, ac2p 51, cd2 51) and took 1136 s on two workers. It ends with 20 failed runs, all of them gu_cd2_x1 evaluate runs that miss the push-out bound (see Open points), and no errors. `$PYTHON_EXE` has no pytest on this machine, so the tests run from the venv, as `make test` does.
+
+The layout limits that the runner checks differ by cell. gu_dcvsl_xor2 and gu_c2_x1 keep W 0.15 to 0.74 um (NMOS) and 0.15 to 1.0 um (PMOS) with L 0.13 to 1.0 um. gu_ac2p_x1 and gu_cd2_x1 have the same widths, L 0.13 um, and L up to 2.0 um for the keeper. gu_tgedcvsl_xor2 has W 0.15 to 0.75 um in its rail core and tree, MNF up to 1.5 um on a 10 nm grid so that it halves onto two fingers, W up to 0.5 um (NMOS) and 0.6 um (PMOS) in the transmission gates and local inverters, L 0.13 um, and L up to 2.0 um for the staticizer weak devices.
 
 Inputs are straight ramps of 50 ps from 0 to 100% of VDD. Delays are taken at 50%. The DCVSL deck runs eight cycles of 5 ns:
 
@@ -101,6 +169,48 @@ A DCVSL run passes when all of the following hold:
 - evaluate and precharge push-out are at most 30%
 
 A C-element run passes when Q does not move past 10% of VDD on the first input, and Q is within 10% of its new rail 0.9 ns after the last input.
+
+### TG-EDCVSL deck
+
+The gu_tgedcvsl_xor2 deck uses the cycle of the DCVSL deck, and a gu_dcvsl_xor2 with its staticizers runs beside the cell on the same inputs and with the same loads, as the reference. Every code is set up before PRE rises:
+
+- the four codes with both pairs arriving together, 0.7 ns before PRE rises
+- codes 01 and 11 with the B pair at 0.1 ns and the A pair last at 0.3 ns, so f and fn wait for the local inverters
+- codes 10 and 00 with the A pair first, so f and fn are first pulled low through the open transmission gates and then driven by the B pair
+
+Across the eight cycles f and fn both rise and fall with either pair last. Setup is the time from the 50% point of the last data edge until f and fn have last entered their bands (above 90% of VDD for the node that must be high, below 10% for the other), taken up to PRE rising at 50%. A node that is not settled when PRE rises fails the run. The bands are not judged after that point, because the tree pulls the high node of the two down through its gate capacitance once PRE rises (see Open points). Spread is (max - min) / mean of the evaluate delay over the eight cycles. A run passes when the DCVSL conditions above hold (without the spacer cycle) and f and fn settle in every cycle.
+
+### Stall deck
+
+The stall deck holds PRE high from 1 ns to 100 us at 125 C. It has eight instances, one per code with the A pair returning to spacer first and one per code with the B pair first. The first pair returns at 2 ns and the second at 50 us, so each instance sits about 50 us with one pair at spacer and 50 us with both. Each input rail is driven by a kit sg13g2_inv_1, and the cell and its four input inverters draw from a supply of their own. The rails carry the wire load. The deck uses Gear integration, because trapezoidal integration rang by about 1.8 uA from step to step on the supply currents at the long steps of the stall.
+
+The run checks every rail and every kit inverter output on the rails from 5 ns to the end, as the retention decks of the first two cells do. Stall current is the mean supply current of each instance from 45 to 49.5 us (one pair at spacer) and from 95 to 100 us (both pairs). The bound is 1 uA per instance with its input inverters. The worst leakage of the cell is 113 nA (fast 1.32 V 125 C), and a copy of the schematic whose transmission-gate PMOS take their gates from the rails (MTP1 and MTP3 on A, MTP2 and MTP4 on A_N) draws 37 to 109 uA through the block with the A pair at spacer, so the bound sits between the two. That copy was run once with the same deck:
+
+```
+$PYTHON_EXE sim/sizing/run.py stall --jobs 2 --cdl gu_tgedcvsl_xor2=build/scratch/gu_tgedcvsl_xor2.cdl --tag rail_gated
+```
+
+It is a scratch file under `build/` and is not kept.
+
+### Asymmetric C-element and completion detector decks
+
+These decks drive the cell through input orders in steps of 1 ns, with every input starting low, and take the delay of each output edge from the last input that switches. A step that must not move the output is judged as the first input of gu_c2_x1 is. The loads are those of gu_c2_x1.
+
+| Deck | Order | Steps |
+|---|---|---|
+| ac2p | a then p | A rises, P rises (Q rises), A falls (Q falls, P still high), P falls |
+| ac2p | p then a | P rises, A rises (Q rises), P falls, A falls (Q falls) |
+| ac2p | together | A and P rise, A and P fall |
+| cd2 | a_n then b | A_N, then B (DONE rises), A_N falls, then B (DONE falls) |
+| cd2 | b_n then a | B_N, then A, B_N falls, then A |
+| cd2 | b then a_n | B, then A_N, B falls, then A_N |
+| cd2 | a then b_n | A, then B_N, A falls, then B_N |
+| cd2 | a and b | A and B together, both fall together |
+| cd2 | a_n and b_n | A_N and B_N together, both fall together |
+
+In gu_cd2_x1 the last rail to fall is in turn each device of the PMOS stack. Push-out is taken over a keeper-less twin, edge by edge, with a bound of 30% on both edges. The twin only gives reference delays, so its levels are not judged. Its qn floats whenever neither stack conducts, and charge from the stack nodes can move it there. An edge whose twin does not start with qn within 10% of VDD of its rail gets no reference, and its push-out is not judged. In gu_cd2_x1 this happens on both edges of the order b_n then a. Before the rise, B_N rising first joins the floating qn to the discharged node between the NMOS pairs. Before the fall, B_N falling first joins it to three charged stack nodes.
+
+The hold decks keep the output on the keeper alone for 100 us at 125 C with the light load and judge it from 3 ns. gu_ac2p_x1 holds Q high after P falls and Q low after A rises alone. gu_cd2_x1 holds DONE high after the A pair or the B pair returns to spacer, and DONE low after only the A pair or only the B pair becomes valid.
 
 ## Results
 
@@ -219,6 +329,156 @@ Q delay is from the 50% point of the last input to the 50% point of Q. Each figu
 
 The stacks overwrite the keeper at every corner and in every mismatch seed.
 
+### gu_tgedcvsl_xor2
+
+Evaluate is the delay from PRE rising to the falling rail, and DCVSL is that of the gu_dcvsl_xor2 beside it in the same run. Both are the worst over the eight cycles. Setup is the worst over the cycles and both nodes, and the other columns are as for gu_dcvsl_xor2.
+
+| Corner | Load | Evaluate (ps) | DCVSL (ps) | Spread (%) | Setup (ps) | To 10% (ps) | Dip (%) | Glitch (%) | Precharge (ps) | To 90% (ps) | Push-out eval (%) | Push-out precharge (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ 1.20 V 25 C | light | 78 | 113 | 10.3 | 65 | 165 | 8.5 | 0.1 | 66 | 158 | 12.1 | 16.8 |
+| typ 1.20 V 25 C | wire | 100 | 149 | 7.8 | 65 | 210 | 5.2 | 0.1 | 86 | 196 | 9.7 | 14.7 |
+| typ 1.20 V 25 C | fo4 | 117 | 175 | 6.6 | 65 | 245 | 4.1 | 0.1 | 100 | 225 | 8.7 | 13.9 |
+| slow 1.08 V 125 C | light | 115 | 176 | 7.7 | 90 | 246 | 7.8 | 0.2 | 95 | 230 | 12.3 | 16.0 |
+| slow 1.08 V 125 C | wire | 153 | 235 | 5.7 | 90 | 323 | 4.8 | 0.1 | 125 | 290 | 9.7 | 13.7 |
+| slow 1.08 V 125 C | fo4 | 181 | 279 | 4.8 | 91 | 381 | 3.7 | 0.1 | 147 | 335 | 8.6 | 12.7 |
+| fast 1.32 V -40 C | light | 55 | 83 | 7.1 | 44 | 121 | 8.2 | 0.1 | 47 | 109 | 12.2 | 16.3 |
+| fast 1.32 V -40 C | wire | 71 | 108 | 5.4 | 44 | 152 | 5.1 | 0.1 | 59 | 133 | 10.0 | 14.3 |
+| fast 1.32 V -40 C | fo4 | 83 | 126 | 4.6 | 44 | 176 | 3.9 | 0.1 | 68 | 151 | 9.0 | 13.5 |
+| sf 1.08 V -40 C | light | 108 | 168 | 10.1 | 74 | 229 | 7.1 | 0.2 | 68 | 153 | 14.3 | 16.3 |
+| sf 1.08 V -40 C | wire | 141 | 222 | 7.6 | 74 | 292 | 4.3 | 0.1 | 88 | 198 | 11.9 | 14.6 |
+| sf 1.08 V -40 C | fo4 | 166 | 262 | 6.4 | 74 | 339 | 3.4 | 0.1 | 103 | 232 | 10.9 | 13.8 |
+| sf 1.08 V 125 C | light | 109 | 165 | 10.4 | 78 | 238 | 7.4 | 0.2 | 66 | 167 | 13.4 | 14.2 |
+| sf 1.08 V 125 C | wire | 144 | 219 | 7.7 | 78 | 305 | 4.5 | 0.1 | 87 | 209 | 10.7 | 11.8 |
+| sf 1.08 V 125 C | fo4 | 169 | 259 | 6.5 | 78 | 356 | 3.5 | 0.1 | 102 | 241 | 9.5 | 10.8 |
+| sf 1.32 V -40 C | light | 66 | 99 | 5.5 | 51 | 138 | 7.3 | 0.1 | 50 | 117 | 12.6 | 14.8 |
+| sf 1.32 V -40 C | wire | 86 | 129 | 4.2 | 51 | 176 | 4.4 | 0.1 | 64 | 146 | 10.4 | 13.0 |
+| sf 1.32 V -40 C | fo4 | 100 | 152 | 3.6 | 51 | 205 | 3.4 | 0.1 | 74 | 167 | 9.5 | 12.2 |
+| sf 1.32 V 125 C | light | 75 | 112 | 8.7 | 58 | 164 | 7.7 | 0.1 | 52 | 131 | 12.8 | 13.8 |
+| sf 1.32 V 125 C | wire | 98 | 148 | 6.5 | 58 | 210 | 4.7 | 0.1 | 67 | 162 | 10.2 | 11.4 |
+| sf 1.32 V 125 C | fo4 | 115 | 174 | 5.5 | 58 | 245 | 3.6 | 0.1 | 78 | 186 | 9.0 | 10.4 |
+| fs 1.08 V -40 C | light | 90 | 135 | 9.4 | 76 | 182 | 8.7 | 0.2 | 91 | 207 | 12.2 | 22.9 |
+| fs 1.08 V -40 C | wire | 117 | 177 | 7.1 | 76 | 239 | 5.4 | 0.1 | 118 | 259 | 9.9 | 21.1 |
+| fs 1.08 V -40 C | fo4 | 137 | 209 | 6.0 | 76 | 282 | 4.3 | 0.1 | 139 | 297 | 8.9 | 20.4 |
+| fs 1.08 V 125 C | light | 92 | 137 | 9.7 | 79 | 202 | 8.9 | 0.2 | 88 | 209 | 11.9 | 17.9 |
+| fs 1.08 V 125 C | wire | 120 | 181 | 7.3 | 79 | 261 | 5.5 | 0.1 | 115 | 260 | 9.3 | 15.4 |
+| fs 1.08 V 125 C | fo4 | 141 | 214 | 6.2 | 79 | 306 | 4.3 | 0.1 | 135 | 299 | 8.1 | 14.3 |
+| fs 1.32 V -40 C | light | 58 | 86 | 7.1 | 52 | 123 | 8.8 | 0.1 | 62 | 140 | 11.6 | 19.1 |
+| fs 1.32 V -40 C | wire | 75 | 112 | 5.5 | 52 | 158 | 5.5 | 0.1 | 79 | 173 | 9.4 | 17.2 |
+| fs 1.32 V -40 C | fo4 | 88 | 132 | 4.7 | 52 | 184 | 4.3 | 0.1 | 92 | 198 | 8.4 | 16.4 |
+| fs 1.32 V 125 C | light | 65 | 98 | 8.4 | 59 | 148 | 9.0 | 0.1 | 65 | 156 | 11.9 | 16.8 |
+| fs 1.32 V 125 C | wire | 85 | 129 | 6.4 | 59 | 190 | 5.6 | 0.1 | 85 | 193 | 9.2 | 14.3 |
+| fs 1.32 V 125 C | fo4 | 100 | 151 | 5.4 | 59 | 222 | 4.3 | 0.1 | 98 | 221 | 8.1 | 13.2 |
+
+Every run passed.
+
+- The cell evaluates in 0.63 to 0.69 of the time of gu_dcvsl_xor2 at every corner and load (78 against 113 ps at typ and light load, 117 against 175 ps at fo4).
+- The spread over the codes is largest at the light load, with 10.4% (sf 1.08 V 125 C) and 10.3% at typ. At typ and fo4 it is 6.6%. In the typ and light run, the first cycle and cycle 2 (code 10 after code 01, on the same tree) evaluate in 70 ps and the other six in 74.5 to 77.7 ps. A probe of the internal nodes in an exploratory run showed why. In the fast cycles the tree-top node of the conducting side had been discharged before and was precharged only to about VDD minus a threshold, while in the slow ones it started 0.2 to 0.5 V higher.
+- Setup is at most 91 ps (slow 1.08 V 125 C), against the 700 ps the deck gives.
+- The staticizer's weak PMOS loses to the tree with at most 14.3% push-out (sf 1.08 V -40 C, light), and the weak NMOS to the precharge PMOS with at most 22.9% (fs 1.08 V -40 C, light).
+- The largest dip is 9.0% of VDD (fs 1.32 V 125 C, light) and the glitch never exceeds 0.2% of VDD.
+
+### gu_ac2p_x1
+
+Each figure is the worst over the three orders. Held high and held low are the output levels during the steps that must not move it.
+
+| Corner | Load | Rise (ps) | Fall (ps) | Push-out rise (%) | Push-out fall (%) | Lowest held high (% VDD) | Highest held low (% VDD) |
+|---|---|---|---|---|---|---|---|
+| typ 1.20 V 25 C | light | 85 | 77 | 13.9 | 18.7 | 99.4 | 0.4 |
+| typ 1.20 V 25 C | fo4 | 120 | 103 | 10.5 | 15.1 | 99.5 | 0.3 |
+| slow 1.08 V 125 C | light | 129 | 112 | 14.0 | 18.5 | 99.1 | 0.5 |
+| slow 1.08 V 125 C | fo4 | 184 | 155 | 10.6 | 14.4 | 99.3 | 0.5 |
+| fast 1.32 V -40 C | light | 62 | 54 | 14.1 | 18.0 | 99.6 | 0.3 |
+| fast 1.32 V -40 C | fo4 | 85 | 72 | 11.0 | 14.8 | 99.7 | 0.3 |
+| sf 1.08 V -40 C | light | 109 | 90 | 14.3 | 19.2 | 99.4 | 0.4 |
+| sf 1.08 V -40 C | fo4 | 145 | 126 | 11.4 | 14.7 | 99.5 | 0.4 |
+| sf 1.08 V 125 C | light | 108 | 88 | 14.7 | 18.0 | 99.3 | 0.5 |
+| sf 1.08 V 125 C | fo4 | 147 | 126 | 11.6 | 13.6 | 99.4 | 0.5 |
+| sf 1.32 V -40 C | light | 71 | 62 | 13.3 | 17.2 | 99.5 | 0.3 |
+| sf 1.32 V -40 C | fo4 | 96 | 85 | 10.5 | 13.5 | 99.6 | 0.3 |
+| sf 1.32 V 125 C | light | 77 | 66 | 14.2 | 17.0 | 99.4 | 0.4 |
+| sf 1.32 V 125 C | fo4 | 105 | 93 | 11.1 | 13.0 | 99.6 | 0.4 |
+| fs 1.08 V -40 C | light | 106 | 100 | 14.2 | 23.0 | 99.3 | 0.4 |
+| fs 1.08 V -40 C | fo4 | 152 | 130 | 10.4 | 19.3 | 99.5 | 0.4 |
+| fs 1.08 V 125 C | light | 108 | 95 | 14.9 | 19.6 | 99.2 | 0.5 |
+| fs 1.08 V 125 C | fo4 | 156 | 127 | 10.9 | 16.0 | 99.4 | 0.4 |
+| fs 1.32 V -40 C | light | 71 | 67 | 13.7 | 19.3 | 99.5 | 0.3 |
+| fs 1.32 V -40 C | fo4 | 101 | 87 | 10.1 | 16.2 | 99.6 | 0.3 |
+| fs 1.32 V 125 C | light | 78 | 70 | 14.7 | 18.1 | 99.4 | 0.4 |
+| fs 1.32 V 125 C | fo4 | 113 | 94 | 10.8 | 14.7 | 99.5 | 0.3 |
+
+Every run passed. Q was within 0.1% of VDD of its new rail 0.9 ns after every edge.
+
+### gu_cd2_x1
+
+| Corner | Load | Rise (ps) | Fall (ps) | Push-out rise (%) | Push-out fall (%) | Lowest held high (% VDD) | Highest held low (% VDD) |
+|---|---|---|---|---|---|---|---|
+| typ 1.20 V 25 C | light | 117 | 236 | 19.0 | 42.5 | 99.1 | 0.6 |
+| typ 1.20 V 25 C | fo4 | 154 | 278 | 15.0 | 36.3 | 99.4 | 0.5 |
+| slow 1.08 V 125 C | light | 180 | 355 | 18.8 | 39.2 | 98.7 | 0.9 |
+| slow 1.08 V 125 C | fo4 | 237 | 422 | 14.8 | 33.1 | 99.2 | 0.6 |
+| fast 1.32 V -40 C | light | 85 | 156 | 19.8 | 42.0 | 99.3 | 0.5 |
+| fast 1.32 V -40 C | fo4 | 109 | 184 | 15.9 | 35.5 | 99.6 | 0.4 |
+| sf 1.08 V -40 C | light | 152 | 280 | 18.3 | 42.4 | 98.9 | 0.7 |
+| sf 1.08 V -40 C | fo4 | 191 | 334 | 15.1 | 36.7 | 99.3 | 0.5 |
+| sf 1.08 V 125 C | light | 156 | 259 | 19.8 | 33.8 | 98.9 | 0.8 |
+| sf 1.08 V 125 C | fo4 | 197 | 313 | 16.1 | 28.0 | 99.4 | 0.6 |
+| sf 1.32 V -40 C | light | 98 | 178 | 18.3 | 38.5 | 99.3 | 0.5 |
+| sf 1.32 V -40 C | fo4 | 124 | 213 | 14.9 | 32.3 | 99.5 | 0.4 |
+| sf 1.32 V 125 C | light | 110 | 184 | 20.3 | 33.5 | 99.2 | 0.7 |
+| sf 1.32 V 125 C | fo4 | 140 | 222 | 16.2 | 26.9 | 99.4 | 0.4 |
+| fs 1.08 V -40 C | light | 143 | 352 | 19.2 | 61.5 | 98.8 | 0.7 |
+| fs 1.08 V -40 C | fo4 | 191 | 407 | 14.8 | 55.2 | 99.2 | 0.5 |
+| fs 1.08 V 125 C | light | 150 | 305 | 20.7 | 43.5 | 98.8 | 0.8 |
+| fs 1.08 V 125 C | fo4 | 200 | 358 | 15.9 | 36.9 | 99.3 | 0.5 |
+| fs 1.32 V -40 C | light | 95 | 207 | 19.3 | 49.9 | 99.2 | 0.5 |
+| fs 1.32 V -40 C | fo4 | 127 | 241 | 15.0 | 43.1 | 99.5 | 0.4 |
+| fs 1.32 V 125 C | light | 109 | 210 | 20.7 | 41.2 | 98.8 | 0.6 |
+| fs 1.32 V 125 C | fo4 | 145 | 246 | 16.0 | 33.7 | 99.0 | 0.4 |
+
+The rise and both levels pass everywhere, and DONE was within 0.1% of VDD of its new rail 0.9 ns after every edge. The fall push-out is over 30% in 20 of the 22 runs and is the cell's miss. Its worst is 61.5% (fs 1.08 V -40 C, light, order a_n and b_n, where MPAN and MPBN turn on last). The push-out of the order b_n then a is not judged in any run, as described under the decks. In the full cell the charge that B_N shares onto qn in that order moves DONE by at most 1.3% of VDD (slow 1.08 V 125 C, light), so the keeper holds qn there.
+
+### Stall and retention of the later cells
+
+| Deck | Corner | Worst low node (% VDD) | Worst high node (% VDD) |
+|---|---|---|---|
+| tg_hold | typ 1.20 V 125 C | b00y 0.147 | b00yn 99.95 |
+| tg_hold | slow 1.08 V 125 C | b00y 0.147 | b00yn 99.95 |
+| tg_hold | fast 1.32 V 125 C | b00y 0.176 | b00yn 99.95 |
+| tg_hold | sf 1.08 V 125 C | b00y 0.169 | b00yn 99.95 |
+| tg_hold | sf 1.32 V 125 C | b00y 0.160 | b00yn 99.96 |
+| tg_hold | fs 1.08 V 125 C | b00y 0.152 | b00yn 99.94 |
+| tg_hold | fs 1.32 V 125 C | b00y 0.134 | b00yn 99.94 |
+| ac2p_hold | typ 1.20 V 125 C | xq1.qn 0.040 | xq0.qn 99.97 |
+| ac2p_hold | slow 1.08 V 125 C | xq1.qn 0.062 | xq0.qn 99.99 |
+| ac2p_hold | fast 1.32 V 125 C | xq1.qn 0.041 | xq0.qn 99.86 |
+| ac2p_hold | sf 1.08 V 125 C | xq1.qn 0.075 | xq0.qn 99.99 |
+| ac2p_hold | sf 1.32 V 125 C | xq1.qn 0.041 | xq0.qn 99.99 |
+| ac2p_hold | fs 1.08 V 125 C | xq1.qn 0.046 | xq0.qn 99.91 |
+| ac2p_hold | fs 1.32 V 125 C | xq1.qn 0.017 | xq0.qn 99.94 |
+| cd2_hold | typ 1.20 V 125 C | xd1b.qn 4.112 | xd0b.qn 99.60 |
+| cd2_hold | slow 1.08 V 125 C | xd1b.qn 6.354 | xd0b.qn 99.44 |
+| cd2_hold | fast 1.32 V 125 C | xd1b.qn 2.925 | xd0b.qn 99.64 |
+| cd2_hold | sf 1.08 V 125 C | xd1b.qn 5.607 | xd0b.qn 99.54 |
+| cd2_hold | sf 1.32 V 125 C | xd1b.qn 3.729 | xd0b.qn 99.72 |
+| cd2_hold | fs 1.08 V 125 C | xd1b.qn 4.664 | xd0b.qn 99.39 |
+| cd2_hold | fs 1.32 V 125 C | xd1b.qn 3.370 | xd0b.qn 99.64 |
+
+Every run passed. For gu_tgedcvsl_xor2 the worst low node is b00y, the low rail of the instance with the B pair first. For gu_cd2_x1 the worst low node is qn of the instance whose B pair returned to spacer (xd1b.qn). It holds 2.9 to 6.4% of VDD, because MNK at L 2.0 um sinks the leakage of the off MPAN through the stack. With MNK at L 1.0 um it held 0.62% at typ in an exploratory run. The nodes of gu_ac2p_x1 stay within 0.14% of VDD of their rails.
+
+The stall current is the mean supply current of each instance with its four input inverters. Each figure is the largest over the eight instances, and the instance is named.
+
+| Corner | One pair at spacer (nA) | Both pairs at spacer (nA) |
+|---|---|---|
+| typ 1.20 V 125 C | a11 18.6 | a10 19.0 |
+| slow 1.08 V 125 C | b01 2.8 | b01 3.0 |
+| fast 1.32 V 125 C | a00 111.0 | b01 113.2 |
+| sf 1.08 V 125 C | b01 29.6 | a00 32.8 |
+| sf 1.32 V 125 C | b10 35.1 | a11 39.0 |
+| fs 1.08 V 125 C | a01 18.4 | a11 15.6 |
+| fs 1.32 V 125 C | a11 21.2 | b10 18.0 |
+
+The rail-gated copy of the schematic, run once with the same deck, drew 37.4 uA (slow 1.08 V 125 C), 65.5 uA (typ 1.20 V 125 C) and 108.7 uA (fast 1.32 V 125 C) with the A pair at spacer and the B pair valid, in every instance with the A pair first, and failed every run. With both pairs at spacer it drew about as much as the cell (at most 113 nA).
+
 ## Second measurements
 
 Every kind of figure above is measured a second time in the same ngspice run by `meas` lines in the deck, and the runner compares the two in every run. A disagreement makes the run an error. The tolerances are 2% (at least 1 ps) for times, 2 uV per volt of VDD for levels and 0.2 percentage points for push-out. The level tolerance allows for the seven digits that `meas` prints. Each tolerance catches a factor of 2, a swapped edge or a swapped rail at the points below, and the sizing tests try each of these against the comparison.
@@ -241,10 +501,37 @@ Each check is taken on one cycle or input order, while the tables above give the
 | C-element push-out | rise and fall delays of both twins, A first | typ 1.20 V 25 C, light | 9.81%, 20.02% | 9.81%, 20.02% |
 | DCVSL retention | every node from 5 ns, named low or high in the deck | typ 1.20 V 125 C | c00y 0.0197%, cspy 99.975% | c00y 0.0197%, cspy 99.975% |
 | C-element retention | every node from 3 ns, named low or high in the deck | typ 1.20 V 125 C | xq1b.qn 0.2143%, xq0b.qn 99.838% | xq1b.qn 0.2143%, xq0b.qn 99.838% |
+| TG evaluate delay | PRE rise to Y fall, code 00 (cycle 0) | typ 1.20 V 25 C, light | 70.07 ps | 70.07 ps |
+| TG to 10% | PRE rise to Y at 10% of VDD, cycle 0 | typ 1.20 V 25 C, light | 154.67 ps | 154.67 ps |
+| TG precharge | PRE fall to Y rise, cycle 0 | typ 1.20 V 25 C, light | 66.39 ps | 66.39 ps |
+| TG to 90% | PRE fall to Y at 90% of VDD, cycle 0 | typ 1.20 V 25 C, light | 158.19 ps | 158.19 ps |
+| DCVSL beside the TG cell | PRE rise to its Y fall, cycle 0 | typ 1.20 V 25 C, light | 112.91 ps | 112.91 ps |
+| Setup, rising node | B rise to f at 90% of VDD, code 01 (cycle 1) | typ 1.20 V 25 C, light | 59.96 ps | 59.96 ps |
+| Setup, falling node | B rise to fn at 10% of VDD, cycle 1 | typ 1.20 V 25 C, light | 40.08 ps | 40.08 ps |
+| TG dip | minimum of Y, cycle 1, 1.0 to 2.5 ns into the cycle | typ 1.20 V 25 C, light | 8.4897% | 8.4898% |
+| TG glitch | maximum of the kit inverter output on Y, same window | typ 1.20 V 25 C, light | 0.1315% | 0.1315% |
+| TG push-out eval | evaluate delay of both twins, cycle 0 | typ 1.20 V 25 C, light | 12.05% | 12.05% |
+| TG push-out precharge | precharge delay of both twins, cycle 0 | fs 1.08 V -40 C, fo4 | 20.36% | 20.36% |
+| ac2p rise | P rise to Q rise, order a then p | typ 1.20 V 25 C, light | 77.61 ps | 77.61 ps |
+| ac2p fall | A fall to Q fall with P high, same order | typ 1.20 V 25 C, light | 76.75 ps | 76.75 ps |
+| ac2p level after the rise | Q 0.9 ns after P rises | typ 1.20 V 25 C, light | 100.000% | 100.000% |
+| ac2p held low | maximum of Q while P falls, same order | typ 1.20 V 25 C, light | 0.1515% | 0.1515% |
+| ac2p push-out | rise and fall delays of both twins, same order | typ 1.20 V 25 C, light | 9.89%, 18.16% | 9.89%, 18.16% |
+| cd2 rise | B rise to DONE rise, order a_n then b | typ 1.20 V 25 C, light | 116.30 ps | 116.30 ps |
+| cd2 fall | B fall to DONE fall, same order | typ 1.20 V 25 C, light | 236.01 ps | 236.01 ps |
+| cd2 level after the rise | DONE 0.9 ns after B rises | typ 1.20 V 25 C, light | 99.9998% | 99.9997% |
+| cd2 held high | minimum of DONE while A_N falls, same order | typ 1.20 V 25 C, light | 99.5561% | 99.5562% |
+| cd2 push-out | rise and fall delays of both twins, same order | typ 1.20 V 25 C, light | 10.26%, 31.71% | 10.26%, 31.71% |
+| TG retention | every node from 5 ns, named low or high in the deck | typ 1.20 V 125 C | b00y 0.1473%, b00yn 99.948% | b00y 0.1473%, b00yn 99.948% |
+| Stall current | mean supply current of a00, one pair and both pairs at spacer | typ 1.20 V 125 C | 18.62 nA, 19.04 nA | 18.62 nA, 19.04 nA |
+| ac2p retention | every node from 3 ns | typ 1.20 V 125 C | xq1.qn 0.0401%, xq0.qn 99.971% | xq1.qn 0.0401%, xq0.qn 99.971% |
+| cd2 retention | every node from 3 ns | typ 1.20 V 125 C | xd1b.qn 4.1121%, xd0b.qn 99.604% | xd1b.qn 4.1121%, xd0b.qn 99.604% |
 
 The hold decks give the level that each node must hold in the name of its `meas`, so a swapped rail in the runner finds no matching measurement. The `meas` minimum and maximum only look at samples inside the window, while the runner interpolates the window ends. Because the step at the start of a hold window can be 0.5 ns, the hold decks also take each node's value at the start. Without it, the C-element's worst low at typ read 0.153% against the runner's 0.214%.
 
 We repeated the 124 nominal runs (dcvsl, c2 and hold) with these checks in 284 s on four workers. Every check passed and every table row came out unchanged. The mismatch runs were not repeated.
+
+The later decks are checked in the same way. Current has a tolerance of 2% (at least 1 pA), and its sign is part of the check, because the runner takes the supply current as the negative of the source current. Spread is computed from the evaluate delays and has no check of its own. In the final run of tg, ac2p and cd2, every check passed in every run.
 
 ## Open points
 
@@ -252,4 +539,11 @@ We repeated the 124 nominal runs (dcvsl, c2 and hold) with these checks in 284 s
 - The falling DCVSL rail has a slow tail. It reaches 10% of VDD about 2.2 times later than 50%, because the four-high stack is resistive near the end of the swing. A next stage reads the rail through a kit inverter, so the 50% figure is the one that matters for it.
 - The delay and contention runs cover 50 ps input ramps only. Leakage, supply steps and the fast corner at 125 C for delay were not run. The fast corner at 125 C appears only in the retention rows.
 - Mismatch is the kit's local mismatch on top of the corner models, with 20 or 10 fixed seeds. It is not a full statistical run.
+- gu_cd2_x1 misses the 30% push-out bound on the DONE fall, with up to 61.5% (fs 1.08 V -40 C, light) and over 30% in 20 of its 22 runs. The stack is at its width limit and MNK at its length limit, and a stack of 2.0 um (two fingers) still gave 37.1% in an exploratory run. Meeting the bound needs another arrangement, such as a keeper that the inputs turn off, or the per-pair ORs in front of a two-input C-element. This is a topology change, and we did not make it.
+- The push-out of the gu_cd2_x1 order b_n then a is not judged, because its keeper-less twin has no settled qn to start from. The full cell's levels in that order are judged.
+- The spread of the gu_tgedcvsl_xor2 evaluate delay is 10.3% at typ and light load, and 6.6% at fo4. The matched-delay study asks for under 10% at typ, over three functions, on the extracted netlists.
+- f and fn float whenever A is at spacer, and the tree's gate capacitance moves them. We read the waveform files of the final tg_eval runs with a scratch script, so these figures have no second measurement. The floating node reached 1.74 V at fs 1.32 V -40 C (0.42 V above VDD) after PRE fell, and the lowest was -0.09 V. After PRE rises, the high one of f and fn fell to 85.5% of VDD at fs 1.32 V 125 C. The kit's gate-voltage limits were not checked against the 1.74 V.
+- In a long stall with the A pair at spacer, f and fn leak towards the valid B rail. In a probe of the stall deck at sf 1.32 V 125 C both reached about 1.26 V within 10 us, so both tree NMOS conduct, and the rails still held because the cross-coupled NMOS under the high rail is off. In that probe, a first version of the deck with a 50 ns ramp on the second pair flipped both rails of one instance in a single 3 ns step at 50 us. The same deck with a 1 ns step limit, or with the intended 50 ps ramp, held the rails, so we took the flip for a numerical effect of the long step and corrected the ramp. The deck keeps its 20 ns step limit, and a flip would show as a retention failure.
+- The stall bound of 1 uA is our own choice (see Stall deck). The stall with PRE low was not run.
+- No mismatch runs were made for the three later cells.
 - Every figure here must be redone on the extracted netlists.

@@ -38,10 +38,12 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - serious
      - Each rail of every dynamic gate has a weak feedback inverter pair (staticizer). It must lose to the tree
        at slow and to the precharge PMOS at fast.
-     - The staticizers are drawn on both rails of gu_dcvsl_xor2 and are in its CDL, so lvs compares them. The
-       fault that cuts the keeper node of gu_dcvsl_xor2 must fail lvs. Schematic contention runs are in the
-       sizing note. Not built yet: the retention row (100 us stall in every pipeline state, 125 C at every
-       corner) as ``sow:spec:retention`` and the extracted contention row as ``sow:spec:contention``.
+     - The staticizers are drawn on both rails of gu_dcvsl_xor2 and gu_tgedcvsl_xor2 and are in their CDLs, so
+       lvs compares them. The fault that cuts the keeper node of the shared rail core must fail lvs. Spec rows
+       ``retention`` and ``retention_tg`` (100 us stall in each of six pipeline states, tt, ss, sf and fs at
+       1.08 and 1.32 V, 25 and 125 C) give at most 0.038% of VDD, and the contention rows of both gates pass
+       (``doc/stall.md``). Not built yet: the fast corner's 125 C runs (``sow:spec:retention``, waiting for
+       ``sow:corner:fast``).
    * - 3
      - With gu_ac2p_x1 driving PRE (P on input valid, A on next stage empty), the next stage takes token T and
        precharges while the source still holds T, and the stage evaluates T a second time. The window is
@@ -60,9 +62,12 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - The architecture states this sequence. After its outputs separate, a dynamic gate holds its result through the
        cross-coupled NMOS and the staticizers, no TG block may form a supply path in that input state, and the
        Verilog models hold their outputs as UDPs.
-     - gu_c2_x1 and gu_dcvsl_xor2 have UDP models that hold their outputs. Not built yet: the stall bench
-       rows (``sow:spec:retention``, ``sow:spec:stall_current``) and the Icarus token check with a
-       fault that makes one gate's model combinational (``sow:block:icarus_tokens``,
+     - Every central cell has a UDP model that holds its outputs, and ``tests/test_verilog.py`` has faults
+       that make the dynamic gates' models combinational, which their benches must find. gu_tgedcvsl_xor2
+       drives its TG PMOS from local inverters on A and A_N, so every transmission gate is off at spacer. Spec
+       rows ``stall_current`` and ``stall_current_tg`` bound the supply current of each gate and its kit input
+       inverters to 1 uA in every stalled state (worst 39.0 nA), and a test netlist with rail-gated TG PMOS
+       draws 36.9 uA. Not built yet: the Icarus token check (``sow:block:icarus_tokens``,
        ``sow:fault:combinational_model``).
    * - 5
      - Timing-driven global placement calls remove_buffers. On a chain of inv, buf_1, buf_1, dlygate4sd3_1 and
@@ -163,9 +168,13 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        -40 and 125 C, with 20 mismatch seeds at the worst points. The weak PMOS always loses to the tree
        (worst push-out of the evaluate delay 19.2%, 20.6% with mismatch, sf 1.08 V -40 C), the precharge PMOS
        always wins (9.1%, 10.4% with mismatch, fs 1.08 V -40 C) and the C-element stacks overwrite the
-       keeper at every point (fall push-out up to 42.3%, 44.5% with mismatch, fs 1.08 V -40 C). The same
-       rows on the extracted netlists are pending as ``sow:spec:contention``, ``sow:spec:edcvsl_race``
-       and ``sow:spec:charge_sharing``.
+       keeper at every point (fall push-out up to 42.3%, 44.5% with mismatch, fs 1.08 V -40 C). On the
+       extracted netlists the contention rows hold for gu_dcvsl_xor2, gu_tgedcvsl_xor2 and gu_ac2p_x1, and
+       miss for the C-element falls of gu_c2_x1 (38.8%) and gu_cd2_x1 (58.5%) and the gu_cd2_x1 rise (30.4%),
+       listed as ``gudrel:spec:contention_c2_fall``, ``gudrel:spec:contention_cd2_fall`` and
+       ``gudrel:spec:contention_cd2_rise``. A keeper NMOS that the inputs switch off gave 12.7% and 15.4% on
+       the schematics, and has no layout yet. Still open: ``sow:spec:contention`` (ff and mismatch),
+       ``sow:spec:edcvsl_race``, ``sow:spec:charge_sharing``.
    * - S2
      - DONE_i+1 can be read as the detector on stage i+1's inputs, which are stage i's own outputs. Stage 4
        then precharges once its inputs are spacer and its outputs valid, and with the sink busy for 10 ns its
@@ -185,7 +194,11 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - The stall bench stalls in every partly valid input state, in both pair orders, with PRE low and with
        PRE high. The inputs are driven by kit inverters, and their supply current counts in the
        stall-current row.
-     - Not built yet: ``sow:spec:stall_current``, and the cell as ``sow:cell:gu_tgedcvsl_xor2``.
+     - The stall bench holds each of six states for 100 us, the eight copies covering every partly valid
+       input state with PRE low and high, and counts the current of the kit input inverters
+       (``doc/stall.md``). gu_tgedcvsl_xor2 has local inverters for its TG PMOS, so the short cannot form.
+       Rows ``stall_current`` and ``stall_current_tg`` hold. Still open: the fast corner
+       (``sow:spec:stall_current``).
    * - S4
      - No bench drives gu_mutex_x1 into metastability. If the filter PMOS sources were tied to VDD in both
        CDL and layout, the filter would become two plain inverters. Separated requests would still be granted
@@ -243,7 +256,8 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        sizes are unchanged.
      - ``evaluate_wire_ps`` of the contention bench, from ``signoff sim signoff/gudrel.toml contention_xor2
        --corner typ --at vdd=1.2 --at temp=25``: 167.4 ps on the redrawn cell, against 148.2 ps from the same
-       bench on the schematic. The row at the FO4 load is still to come (``sow:spec:evaluate_delay``).
+       bench on the schematic. At the FO4 load the bench ``evaluate`` gives 192.3 ps for gu_dcvsl_xor2 and
+       126.0 ps for gu_tgedcvsl_xor2 at typ 1.2 V 25 C (``doc/stall.md``).
    * - E6
      - In a routed test block (74 instances, 50% and 70% utilisation) the first detailed-routing passes put
        Via1 landings on A_N and B (0.23 um apart in the top band) too close together, and routes to PRE, A and

@@ -535,11 +535,12 @@ The later decks are checked in the same way. Current has a tolerance of 2% (at l
 
 ## Open points
 
-- The C-element's fall is pushed out by up to 42.3% against its keeper-less twin (fs 1.08 V -40 C, light), and by 44.5% with mismatch. No limit was set for this. The keeper already has minimum W and maximum L, so a smaller push-out would need another keeper arrangement (for example, a keeper gated by the inputs). That is a topology change, and we did not make it.
+- The C-element's fall is pushed out by up to 42.3% against its keeper-less twin (fs 1.08 V -40 C, light), and by 44.5% with mismatch. The spec row on the extracted netlist bounds it to 30%, and it misses there at 38.8%. The keeper already has minimum W and a long L, so a smaller push-out needs another keeper arrangement.
 - The falling DCVSL rail has a slow tail. It reaches 10% of VDD about 2.2 times later than 50%, because the four-high stack is resistive near the end of the swing. A next stage reads the rail through a kit inverter, so the 50% figure is the one that matters for it.
 - The delay and contention runs cover 50 ps input ramps only. Leakage, supply steps and the fast corner at 125 C for delay were not run. The fast corner at 125 C appears only in the retention rows.
 - Mismatch is the kit's local mismatch on top of the corner models, with 20 or 10 fixed seeds. It is not a full statistical run.
 - gu_cd2_x1 misses the 30% push-out bound on the DONE fall, with up to 61.5% (fs 1.08 V -40 C, light) and over 30% in 20 of its 22 runs. The stack is at its width limit and MNK at its length limit, and a stack of 2.0 um (two fingers) still gave 37.1% in an exploratory run. Meeting the bound needs another arrangement, such as a keeper that the inputs turn off, or the per-pair ORs in front of a two-input C-element. This is a topology change, and we did not make it.
+- A keeper NMOS that the inputs switch off meets the bound on both C-elements. MNK (W 0.15 um, L 0.13 um) goes from qn to a footer node, and minimum NMOS on every input (A and B in gu_c2_x1, A, A_N, B and B_N in gu_cd2_x1) join that node to VSS in parallel. With every input low the pull-up stack then meets no keeper, and with any input still high qn is held low as before. A scratch run of `sim/sizing/run.py c2 cd2 hold` with this change in both CDLs (109 runs, none failed, not committed) gave a worst fall push-out of 15.5% for gu_c2_x1 and 15.6% for gu_cd2_x1, and held every qn within 0.6% of VDD of its rail for 100 us at 125 C. A long MNK is worse here (30.3% and 53.6% at L 1.0 and 2.0 um), because of its gate coupling. The layout is not drawn: the gate matrix leaves no GatPoly or Metal1 path from the footers to MNK in either cell.
 - The push-out of the gu_cd2_x1 order b_n then a is not judged, because its keeper-less twin has no settled qn to start from. The full cell's levels in that order are judged.
 - The spread of the gu_tgedcvsl_xor2 evaluate delay is 10.3% at typ and light load, and 6.6% at fo4. The matched-delay study asks for under 10% at typ, over three functions, on the extracted netlists.
 - f and fn float whenever A is at spacer, and the tree's gate capacitance moves them. We read the waveform files of the final tg_eval runs with a scratch script, so these figures have no second measurement. The floating node reached 1.74 V at fs 1.32 V -40 C (0.42 V above VDD) after PRE fell, and the lowest was -0.09 V. After PRE rises, the high one of f and fn fell to 85.5% of VDD at fs 1.32 V 125 C. The kit's gate-voltage limits were not checked against the 1.74 V.

@@ -281,13 +281,7 @@ class Matrix:
                     gate_right = self._gate_edge(index + 1, right, right=False)
                     y0, y1 = row_extent(row[0], height)
                     half = RULES["Cnt_a"] / 2
-                    x = None
-                    if node.contact and left is not None:
-                        x = snap(gate_left + self._left_gap(index) + column.pad + half)
-                    elif node.contact and right is not None:
-                        x = snap(gate_right - self._gap(right, height)[0] - column.pad_right - half)
-                    elif node.contact:
-                        raise LayoutError(f"diffusion {node.net} has no gate beside it")
+                    x = self.contact_x(index, row)
 
                     # A row that ends here stops at its contact or at the drain/source extension.
                     if left is not None:
@@ -313,6 +307,22 @@ class Matrix:
                         bottom, top = contact_row(drawer, x, y0, y1)
                         geometry["contacts"].setdefault(node.net, []).append((row[0], x, bottom, top))
         return geometry
+
+    def contact_x(self, index, row):
+        """x of the contact of a placed diffusion column in row nmos or pmos, None where it has none."""
+        column = self.columns[index]
+        node = getattr(column, row)
+        if node is None or not node.contact:
+            return None
+        left, right = self._neighbours(index, row)
+        half = RULES["Cnt_a"] / 2
+        if left is not None:
+            return snap(self._gate_edge(index - 1, left, right=True) + self._left_gap(index) + column.pad + half)
+        if right is not None:
+            height = self.diffusion_height(index, row)
+            return snap(self._gate_edge(index + 1, right, right=False) - self._gap(right, height)[0]
+                        - column.pad_right - half)
+        raise LayoutError(f"diffusion {node.net} has no gate beside it")
 
     def _left_gap(self, index):
         """Contact gap after the left gate, the same in both rows so that the two contacts share a column."""

@@ -147,22 +147,7 @@ def pin_column(matrix, space_name, net, which):
              if column.kind == "diffusion" and getattr(column.nmos, "net", None) == net]
     if not found:
         raise LayoutError(f"{NAME}: no {net} column after the {space_name} space")
-    return contact_x(matrix, found[which])
-
-
-def contact_x(matrix, index):
-    column = matrix.columns[index]
-    left = matrix.columns[index - 1] if index > 0 else None
-    half = RULES["Cnt_a"] / 2
-    if left is not None and left.kind == "gate":
-        device = left.nmos or left.pmos
-        edge = snap(left.centre - device.length / 2) + device.length
-        return snap(edge + matrix._left_gap(index) + column.pad + half)
-    right = matrix.columns[index + 1]
-    device = right.nmos or right.pmos
-    edge = snap(right.centre - device.length / 2)
-    height = matrix.diffusion_height(index, "nmos")
-    return snap(edge - matrix._gap(device, height)[0] - column.pad_right - half)
+    return matrix.contact_x(found[which], "nmos")
 
 
 class BlockWiring(Wiring):

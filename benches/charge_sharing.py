@@ -20,11 +20,18 @@ SEQUENCE = [(0, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (0, 
 ORDERS = ["together", "A first", "B first"]
 RETURNS = ["A first", "B first"]
 
+# gu_tgedcvsl_xor2 needs its code before PRE rises, so it plays the same orders set up in precharge. The
+# staying rail then shares its charge with the tree nodes at the evaluate edge itself.
+SET_UP_ORDERS = [f"{order}, set up" for order in ORDERS]
+CELLS = {"gu_dcvsl_xor2": ORDERS, "gu_tgedcvsl_xor2": SET_UP_ORDERS}
+
 # Cycle timing from the cycle start
 CYCLE = 4 * NS
 PRE_RISE = 0.8 * NS
 FIRST = 1.1 * NS
 SECOND = 1.4 * NS
+FIRST_SET_UP = 0.2 * NS
+SECOND_SET_UP = 0.5 * NS
 FIRST_SPACER = 2.6 * NS
 SECOND_SPACER = 2.9 * NS
 PRE_FALL = 3.2 * NS
@@ -46,8 +53,9 @@ def stimulus(plan):
     for index, ((a, b), order, leaving) in enumerate(plan):
         start = index * CYCLE
         edges["pre"] += [(start + PRE_RISE, 1), (start + PRE_FALL, 0)]
-        a_arrive = start + (SECOND if order == "B first" else FIRST)
-        b_arrive = start + (SECOND if order == "A first" else FIRST)
+        first, second = (FIRST_SET_UP, SECOND_SET_UP) if order.endswith(", set up") else (FIRST, SECOND)
+        a_arrive = start + (second if order.startswith("B first") else first)
+        b_arrive = start + (second if order.startswith("A first") else first)
         a_leave = start + (SECOND_SPACER if leaving == "B first" else FIRST_SPACER)
         b_leave = start + (SECOND_SPACER if leaving == "A first" else FIRST_SPACER)
         edges["a" if a else "a_n"] += [(a_arrive, 1), (a_leave, 0)]
@@ -55,14 +63,14 @@ def stimulus(plan):
     return [pwl(name.upper(), name, edges[name]) for name in edges]
 
 
-def deck(point, plan):
+def deck(point, plan, cell=CELL):
     lines = [f"* {CELL} charge sharing with late data after every previous code, and the return to spacer",
              f'.include "{point.header}"', f'.include "{point.netlist}"',
              "VDD vdd 0 {vdd}", *stimulus(plan)]
     saved = ["v(vdd)", "v(pre)", "v(a)", "v(a_n)", "v(b)", "v(b_n)"]
     for load, capacitance in LOADS.items():
         y, y_n = f"y_{load}", f"yn_{load}"
-        lines += [f"X{load} pre a a_n b b_n {y} {y_n} vdd 0 {CELL}",
+        lines += [f"X{load} pre a a_n b b_n {y} {y_n} vdd 0 {cell}",
                   f"XINV{load}Y {y}_inv {y} vdd 0 sg13g2_inv_1",
                   f"XINV{load}YN {y_n}_inv {y_n} vdd 0 sg13g2_inv_1",
                   f"C{load}Y {y} 0 {capacitance}", f"C{load}YN {y_n} 0 {capacitance}",
@@ -124,10 +132,13 @@ def where(record, label, key):
             f"({record['order']} in, {record['leaving']} to spacer), {rail} at the {record['load']} load")
 
 
-def main():
+def main(arguments=()):
     try:
-        point, plan = point_from_environment(), cycles()
-        records = measure(run_ngspice(point.folder, "charge_sharing", deck(point, plan)), point.vdd, plan)
+        if len(arguments) > 1 or (arguments and arguments[0] not in CELLS):
+            raise BenchError(f"name at most one cell of {', '.join(CELLS)}")
+        cell = arguments[0] if arguments else CELL
+        point, plan = point_from_environment(), cycles(orders=CELLS[cell])
+        records = measure(run_ngspice(point.folder, "charge_sharing", deck(point, plan, cell)), point.vdd, plan)
         for key in ("glitch_pct", "dip_pct", "spacer_high_pct", "spacer_low_pct"):
             record = worst(records, key)
             figure(key, record[key], where(record, point.label, key))
@@ -138,4 +149,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -319,6 +319,27 @@ def edges_of(line):
     return [(float(words[k][:-1]) * NS, words[k + 1]) for k in range(0, len(words), 2)]
 
 
+def test_charge_sharing_set_up_orders_arrive_before_pre_rises():
+    plan = charge_sharing.cycles(orders=charge_sharing.CELLS["gu_tgedcvsl_xor2"])
+    assert {order for _, order, _ in plan} == {"together, set up", "A first, set up", "B first, set up"}
+    sources = {line.split()[1]: edges_of(line) for line in charge_sharing.stimulus(plan)}
+    for index, ((a, b), order, _) in enumerate(plan[1:], start=1):
+        start = index * charge_sharing.CYCLE
+        rises = [moment for rail in ("a" if a else "a_n", "b" if b else "b_n")
+                 for (moment, level), (_, after) in zip(sources[rail], sources[rail][1:])
+                 if level == "0" and after != "0" and start <= moment < start + charge_sharing.CYCLE]
+        first, second = sorted(rises)
+        assert second < start + charge_sharing.PRE_RISE
+        assert first == pytest.approx(start + charge_sharing.FIRST_SET_UP)
+        assert (second - first > 1e-12) == (order != "together, set up")
+
+
+@pytest.mark.parametrize("arguments", [["gu_nosuch_x1"], ["gu_dcvsl_xor2", "gu_tgedcvsl_xor2"]])
+def test_charge_sharing_refuses_other_cells(arguments, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert charge_sharing.main(arguments) == 1
+
+
 def test_charge_sharing_data_arrive_after_pre_and_leave_before_it_in_the_stated_orders():
     plan = charge_sharing.cycles()
     sources = {line.split()[1]: edges_of(line) for line in charge_sharing.stimulus(plan)}

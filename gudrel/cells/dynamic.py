@@ -279,6 +279,21 @@ def draw_precharge(wiring, core):
     return pre_contacts
 
 
+def draw_foot_precharge(wiring, core, x_contact, x_tree, level):
+    """The two foot fingers MNF and MNF_b joined by a poly strap at level, with the PRE contact and Via1 at
+    x_contact, and the precharge Metal2 brought down to it between the core and the tree at x_tree."""
+    pre_contacts = draw_precharge(wiring, core)
+    pad = RULES["Cnt_a"] / 2 + RULES["Cnt_d"]
+    for name in ("MNF", "MNF_b"):
+        wiring.poly_to(name, level + STRAP / 2)
+    x_fingers = [wiring.gate(name)[0] for name in ("MNF", "MNF_b")]
+    wiring.poly_strap(x_fingers[0], x_fingers[1], level, height=2 * pad)
+    wiring.poly_contact("PRE", x_contact, level, metal="vertical")
+    wiring.via("PRE", x_contact, level)
+    x_step = snap((core.x_yns + x_tree) / 2)
+    wiring.metal2([(pre_contacts[0], PRE_LEVEL), (x_step, PRE_LEVEL), (x_step, level), (x_contact, level)])
+
+
 def output_pins(wiring, core):
     for net, x in (("Y", core.x_y_outer), ("Y_N", core.x_y_n_outer)):
         wiring.pin_on_track(net, x, *OUTPUT_PIN, join=True)

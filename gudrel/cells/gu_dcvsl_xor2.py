@@ -1,7 +1,6 @@
 from gudrel.cells.base import CellPCell, sites_for
-from gudrel.cells.dynamic import (HALF_M1, LOW_TRACK, M1_SPACE, PRE_LEVEL, SINGLE_FINGER, STRAP, Wiring,
-                                  check_widths,
-                                  core_columns, draw_core, draw_precharge, output_pins, reach_via, sized)
+from gudrel.cells.dynamic import (HALF_M1, LOW_TRACK, M1_SPACE, SINGLE_FINGER, Wiring, check_widths, core_columns,
+                                  draw_core, draw_foot_precharge, output_pins, reach_via, sized)
 from gudrel.primitives import EDGE_ACTIV, Column, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
@@ -82,18 +81,8 @@ def draw(drawer, sizes):
         wiring.metal1([(strips[0][1], LINK_LEVEL), (strips[-1][1], LINK_LEVEL)], net)
 
     # PRECHARGE
-    pre_contacts = draw_precharge(wiring, core)
-    pad = RULES["Cnt_a"] / 2 + RULES["Cnt_d"]
     x_foot_vss = wiring.contacts("VSS", "n")[-1][1]
-    for name in ("MNF", "MNF_b"):
-        wiring.poly_to(name, PRE_TREE_LEVEL + STRAP / 2)
-    x_feet = [wiring.gate(name)[0] for name in ("MNF", "MNF_b")]
-    wiring.poly_strap(x_feet[0], x_feet[1], PRE_TREE_LEVEL, height=2 * pad)
-    wiring.poly_contact("PRE", x_foot_vss, PRE_TREE_LEVEL, metal="vertical")
-    wiring.via("PRE", x_foot_vss, PRE_TREE_LEVEL)
-    x_step = snap((core.x_yns + wiring.contacts("nan", "n")[0][1]) / 2)
-    wiring.metal2([(pre_contacts[0], PRE_LEVEL), (x_step, PRE_LEVEL), (x_step, PRE_TREE_LEVEL),
-                   (x_foot_vss, PRE_TREE_LEVEL)])
+    draw_foot_precharge(wiring, core, x_foot_vss, wiring.contacts("nan", "n")[0][1], PRE_TREE_LEVEL)
 
     # INPUT CONTACTS ABOVE THE TREE
     x_b = [wiring.poly_to(name, B_LEVEL + 0.15) for name in ("MN4", "MN1")]

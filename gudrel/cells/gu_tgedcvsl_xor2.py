@@ -1,7 +1,7 @@
 from gudrel import template
 from gudrel.cells.base import TRACK, CellPCell, join_gates, sites_for
-from gudrel.cells.dynamic import (HALF_M1, PRE_LEVEL, SINGLE_FINGER, STRAP, Wiring, check_widths, core_columns,
-                                  draw_core, draw_precharge, output_pins, sized)
+from gudrel.cells.dynamic import (HALF_M1, SINGLE_FINGER, STRAP, Wiring, check_widths, core_columns, draw_core,
+                                  draw_foot_precharge, output_pins, sized)
 from gudrel.primitives import EDGE_ACTIV, EDGE_METAL1, Column, LayoutError, Matrix, Node, frame, snap
 from gudrel.rules import RULES
 
@@ -178,18 +178,9 @@ def draw(drawer, sizes):
 
     # PRECHARGE
     # The two foot fingers are joined by a strap above the foot column, which carries the contact.
-    pre_contacts = draw_precharge(wiring, core)
     x_pre = feet[0][1]
-    for name in ("MNF", "MNF_b"):
-        wiring.poly_to(name, PRE_TREE_LEVEL + STRAP / 2)
-    x_fingers = [wiring.gate(name)[0] for name in ("MNF", "MNF_b")]
-    wiring.poly_strap(x_fingers[0], x_fingers[1], PRE_TREE_LEVEL, height=2 * PAD)
-    wiring.poly_contact("PRE", x_pre, PRE_TREE_LEVEL, metal="vertical")
-    wiring.via("PRE", x_pre, PRE_TREE_LEVEL)
     x_first_foot = min(c[1] for c in wiring.contacts("VSS", "n") if c[1] > core.x_yns)
-    x_step = snap((core.x_yns + x_first_foot) / 2)
-    wiring.metal2([(pre_contacts[0], PRE_LEVEL), (x_step, PRE_LEVEL), (x_step, PRE_TREE_LEVEL),
-                   (x_pre, PRE_TREE_LEVEL)])
+    draw_foot_precharge(wiring, core, x_pre, x_first_foot, PRE_TREE_LEVEL)
 
     # DIFFUSION COLUMNS OF THE BLOCK
     x_ani = wiring.hub("ani", cell_width)

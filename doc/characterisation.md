@@ -1,0 +1,139 @@
+# Characterisation
+
+We characterise every cell on the netlist that `signoff extract` writes, with the kit's lv models through its
+`.spiceinit`, so the Liberty describes the same circuit that the sign-off simulates. `make lib` runs
+`python -m gudrel.char` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) and writes
+`build/lib/gudrel_typ_1p20V_25C.lib` and `build/lib/gudrel_slow_1p08V_125C.lib`. `make views` copies them to
+`lib/`, and `make verilog` takes the specify values of `verilog/gudrel.v` from the committed files.
+
+## Delay grid
+
+Delays are taken at 50% of VDD and slews from 20 to 80%, as in the kit's library. Every input edge is a straight
+ramp whose 20 to 80% time is the table's slew, so the ramp lasts slew / 0.6, which is also how `signoff` drives
+its arcs. The grid is five slews by five loads:
+
+| Index | Values |
+|---|---|
+| input slew (ns) | 0.01, 0.03, 0.08, 0.2, 0.5 |
+| load (pF) | 0.001, 0.004, 0.012, 0.03, 0.06 |
+
+The loads cover the kit's FO4 load of about 12 fF, and the slews cover what kit inverters give in a block.
+
+Each cell has a short list of input vectors (`gudrel/char/spec.py`). A vector starts from a DC state and
+moves its inputs one step at a time. A step that shows an arc moves exactly that arc's pin, with the grid's
+slew, and every other step moves with a 50 ps slew. One transient per vector and grid point gives every arc,
+slew and energy that the vector shows, on both rails. Where several side states show the same arc, the table
+takes the slowest at each point, with that state's slew and energy. This is the rule that `signoff`'s arcs check
+applies.
+
+| Cell | Vectors | Arcs |
+|---|---|---|
+| gu_c2_x1 | 2 | A and B to Q, rise and fall |
+| gu_ac2p_x1 | 2 | A and P to Q rise, A to Q fall from both side states |
+| gu_cd2_x1 | 8 | each input to DONE rise from both side states, and fall |
+| gu_dcvsl_xor2 | 12, and one for pin charges | PRE to the falling rail, both edges, for 4 codes; each data pin to its rail, fall |
+| gu_tgedcvsl_xor2 | 4, and one for pin charges | PRE to the falling rail, both edges, for 4 codes |
+
+The internal energy of an arc is the supply energy over its step, less the leakage of the state it ends in,
+and less C·VDD² of the load when the output rises. Pin capacitance is the charge that each edge of the pin
+draws at slew 0.08 ns and load 0.012 pF, over VDD, averaged over every vector that moves the pin. Leakage is
+taken for three to six states of each cell after a 100 us hold, once the stack nodes have settled, and the
+cell's leakage is their mean.
+
+The dynamic gates have arcs from PRE. gu_dcvsl_xor2 also has data arcs, since its data may arrive after PRE
+rises and then moves its rail. gu_tgedcvsl_xor2 has none, because its code must be valid before PRE rises.
+
+## Setup and hold
+
+Data pins of both dynamic gates have a setup to PRE rising. The pins of gu_tgedcvsl_xor2 also have a hold,
+since its transmission gates follow the data while it evaluates. Each constraint is found on a 3 by 3 grid of
+PRE slew and data slew (0.01, 0.08 and 0.5 ns).
+
+A trial puts each rail on an extracted sg13g2_inv_1 plus 1 fF, which the Liberty header also states. It is
+judged against a reference run whose data arrives 2 ns before PRE rises (for a hold, leaves 2 ns after it).
+A trial passes when the glitch at the inverter on the rail that stays high is within 5% of VDD of the
+reference's, and the falling rail's delay from PRE grows by at most 10%. A rail that does not fall in the
+window fails the trial. Every code that holds the pin is simulated in its own instance of the same run, and
+a trial passes only if every code passes.
+
+The search runs between -0.3 ns and the reference's 2 ns. The first point is bisected over that whole range,
+and every later point starts from a bracket of ±15 ps around a seed from the points already found, which is
+widened threefold while it misses. The search stops at 10 ps, and the value is the passing end. A pin that
+passes even at -0.3 ns is given -0.3 ns. This happens for the hold of A and A_N of gu_tgedcvsl_xor2 at most
+points, because its local inverters turn every transmission gate off when the A pair returns to spacer, and
+f and fn then keep their charge.
+
+## Runner
+
+The jobs are the vectors, one leakage group and one constraint group per pin and kind, for every cell and
+corner. A pool of workers runs them, each in its own folder under `build/char/`. Each job drives one ngspice
+in pipe mode, single-threaded, and feeds it one point at a time. After each transient ngspice writes the
+point's waveforms and destroys the plot. The runner measures that file, deletes it, and writes the point's
+record with a status to `records.jsonl`. The run fails, and writes no Liberty, when any of these holds:
+
+- ngspice prints an error, ends early or exits non-zero;
+- a point has no record, a record twice, a failed status, a missing figure or a value that is not a number;
+- an edge has not settled within 10% of its rail by the end of its window, or has no crossing in it;
+- a worker reaches more than 100 MB resident.
+
+The time given to each step is the only limit, and it is a count of settling time per femtofarad. No clock
+limits a run. `make lib` prints its run count, wall time and the largest worker's memory.
+
+## Cost
+
+`taskset -c 0,1 make lib JOBS=2` in the working tree of this issue's last change to the characteriser
+printed `runs: 2821 in 94 groups on 2 workers, 353 s, largest worker 26 MB resident`, and the whole target,
+extraction included, took 5 min 57 s. Its Liberty equals, byte for byte, the one that six workers wrote.
+The job times of that run, read from the run folders to the second, add up to 705 s:
+
+| Cell | Delay grid and pins (s) | Setup and hold (s) | Leakage (s) |
+|---|---|---|---|
+| gu_c2_x1 | 13 | | 0 |
+| gu_ac2p_x1 | 8 | | 1 |
+| gu_cd2_x1 | 60 | | 1 |
+| gu_dcvsl_xor2 | 111 | 133 | 2 |
+| gu_tgedcvsl_xor2 | 56 | 317 | 3 |
+
+The setup and hold searches take two thirds of the time. A trial simulates one instance per code and costs
+about 0.4 s for gu_tgedcvsl_xor2, and a grid point takes five to six trials once seeded. Three things made
+the run fit: a setup step waits 2 ns but no longer grows with the load, the grid and the trials run with
+trtol = 1, and the trials use the trapezoidal rule.
+
+For ten cells at three corners we project about 38 min on two cores, against the 20 min that the
+architecture's budget table sets. The estimate takes each further dynamic XOR2 or AND2 at the cost of
+gu_tgedcvsl_xor2, gu_tgedcvsl_xor3 at three times that (six data pins, four codes a pin), and the mutex
+at that of a C-element. The constraint searches must become cheaper before those cells are added.
+
+## Checks
+
+`signoff`'s arcs check re-simulates one point of each delay and slew table, the pin capacitances, three leakage
+states and the energies at one point. The other figures are checked by `tests/test_char_crosscheck.py`, which
+uses its own decks and solver settings:
+
+| Figure | Check | Agreement on the typ Liberty |
+|---|---|---|
+| setup of B of gu_tgedcvsl_xor2 at PRE slew 0.5 ns, data 0.01 ns | data 15 ps earlier passes and 40 ps later fails, both codes | as required |
+| setup of A of gu_dcvsl_xor2 at PRE slew 0.01 ns, data 0.5 ns | data 15 ps earlier passes and 85 ps later fails, both codes | as required |
+| gu_cd2_x1 A to DONE rise, slew 0.5 ns, 60 fF | own `.meas` | 0.0% delay, 0.1% slew |
+| gu_c2_x1 B to Q rise energy, slew 0.03 ns, 30 fF | own `.meas integ` less C·V² | 1.0% |
+| gu_c2_x1 leakage with A low, B and Q high | `.op` with `.nodeset` | 0.0% |
+| OpenSTA between grid points, slew 0.14 ns, 20 fF | direct run | 1.1% delay, 0.4% slew |
+
+The agreement column comes from a run of the cross-check tests on an earlier Liberty of 2026-12-20, made
+with a 5 ps search step. The committed Liberty passes the same tests in `make test`, which print no figures. The unit tests (`tests/test_char_units.py`) hold the record checks, the constraint criterion just
+past each limit, the search, and a fake ngspice that fails in each way listed above. `tests/test_char_make.py`
+runs `make lib` on gu_c2_x1 with its settling time cut to 0.29 of the usual, where exactly one point (the B fall
+at the fastest slew and lightest load at slow) has not settled, and the run must fail. At 0.30 it passes.
+
+## Open points
+
+- The Liberty function of a dynamic gate is combinational, so it cannot show that the gate holds its rails
+  when the inputs return to spacer with PRE high. The Verilog model holds them.
+- The fast corner has no Liberty yet (`sow:corner:fast`).
+- The cross-checks cover typ only.
+- A setup trial raises the data pin from spacer (both rails low), as the pipeline does. For gu_tgedcvsl_xor2
+  that state lies outside the legal expression that `signoff` uses for logic, so `signoff` cannot re-simulate
+  these trials, and it re-simulates no setup or hold of either gate.
+- The hold of A and A_N of gu_tgedcvsl_xor2 is the search floor at most points, a bound and not a boundary.
+- ngspice is waited for without a time-out, by the rule that limits are counts. A hung ngspice would stall its
+  group.

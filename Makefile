@@ -8,15 +8,19 @@ export PYTHONPATH := $(CURDIR)
 SETUP := $(VENV)/.setup
 
 LEF := $(CELLS:%=build/lef/%.lef)
-VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+# The first Liberty file gives the specify values, and the other must hold the same arcs.
+LIBERTY := lib/gudrel_typ_1p20V_25C.lib lib/gudrel_slow_1p08V_125C.lib
+KIT_CELLS := sg13g2_xor2_1 sg13g2_xnor2_1
 
 ifeq ($(strip $(PYTHON_EXE)),)
 $(error PYTHON_EXE is not set; it must name the machine's Python that has klayout.db)
 endif
 
-.PHONY: all setup gds lef views template verilog test signoff extract coupling data-delay
+JOBS ?= 2
 
-all: gds lef
+.PHONY: all setup gds lef lib views template verilog datasheets test signoff extract coupling data-delay
+
+all: gds lef lib verilog
 
 # ENVIRONMENT
 setup: $(SETUP)
@@ -39,17 +43,29 @@ lef: $(LEF)
 $(LEF): build/lef/%.lef: gds
 	$(PYTHON) -m gudrel.lef --gds build/gds/$*.gds --cdl cells/$*/$*.cdl --out $@ $*
 
+# The characteriser runs on the netlists that signoff extracts, with a kit inverter as the rails' load in
+# the setup and hold trials. It writes build/lib, which views copies to lib/ for committing.
+lib: extract | $(SETUP)
+	$(PYTHON) -m gudrel.char --corner typ --corner slow -j $(JOBS) --out build/lib $(CHAR_FLAGS) $(CELLS)
+
 views: lef
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	install -m 644 $(LEF) lef/
+	test ! -d build/lib || install -m 644 build/lib/*.lib lib/
+	$(MAKE) verilog
+	install -m 644 build/verilog/gudrel.v verilog/
 
 template: | $(SETUP)
 	$(PYTHON) tools/measure_template.py
 
-verilog:
-	@for file in $(VERILOG); do \
-		test -f $$file || { echo "verilog: $$file is missing" >&2; exit 1; }; \
-	done
+verilog: | $(SETUP)
+	$(PYTHON) -m gudrel.verilog $(LIBERTY:%=--lib %) --out build/verilog $(CELLS)
+
+# The XOR2 pages quote the kit's XOR2 and XNOR2, characterised here on their own extracted netlists.
+datasheets: extract | $(SETUP)
+	signoff extract signoff/gudrel.toml $(KIT_CELLS)
+	$(PYTHON) -m gudrel.char.kit --corner typ --corner slow -j $(JOBS) --out build/datasheets/kit.json $(KIT_CELLS)
+	$(PYTHON) -m gudrel.datasheet $(LIBERTY:%=--lib %) --kit build/datasheets/kit.json --out doc/datasheets $(CELLS)
 
 # CHECKS
 test: | $(SETUP)
@@ -59,7 +75,7 @@ signoff: all
 	signoff run signoff/gudrel.toml
 
 extract: gds
-	signoff extract signoff/gudrel.toml
+	signoff extract signoff/gudrel.toml $(CELLS) sg13g2_inv_1
 
 # Extraction logs go to the run folder, so a sign-off report in build/signoff stays
 data-delay: gds

@@ -103,8 +103,9 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - serious
      - One transient per input vector and grid point gives every arc of both rails. Constraints use a 3 by 3
        grid with seeded bisection, and the budget is re-based on measured costs.
-     - ``make lib`` prints its run count and wall time, and CI prints the time of each step. Not built yet:
-       ``sow:char:runner``, and the Liberty files under ``gudrel:liberty``.
+     - ``make lib`` prints its run count, wall time and largest worker's memory, and ``.ci/run`` prints the
+       time of each step, the characterisation among them. The measured cost is in *Characterisation*
+       (section Cost).
    * - 9
      - A setup trial judged by the steady rail staying above 90% of VDD never passes at light load. With data
        settled 700 ps early, charge sharing alone dips that rail by 13.7% at 1 fF and 10.5% at 3 fF (typ).
@@ -112,9 +113,10 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - A trial is judged against a run with a long setup. The glitch at a kit inverter on the steady rail
        must be within 5% of VDD of that run, and the delay may grow by at most 10%. The constraint load is
        stated in the Liberty header, and charge sharing is bounded by a spec row of its own.
-     - A characteriser unit test in which the reference run passes at every grid point and a case just past
-       the limit fails, and the charge-sharing row. Not built yet: ``sow:char:runner``,
-       ``sow:spec:charge_sharing``.
+     - ``tests/test_char_units.py`` judges trials just inside and just past each limit, and
+       ``tests/test_char_crosscheck.py`` checks two setups of the Liberty with its own decks. The reference
+       run is the ceiling of every search and must pass as a trial. The charge-sharing rows are built for the
+       drawn gates; still open for the others: ``sow:spec:charge_sharing``.
    * - 10
      - An ngspice ``meas`` whose crossing falls outside its window prints "failed", ngspice exits 0, and the
        vector keeps its previous value. The slowest slew with the largest load at slow hits this, as does
@@ -122,15 +124,17 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - moderate
      - Each point writes its own record with a status. The runner fails on a missing or non-numeric record or
        a failed measurement, and bisection counts a missing delay as a fail.
-     - A unit case whose window is too short for one point must make ``make lib`` fail. Not built yet:
-       ``sow:char:runner``.
+     - ``tests/test_char_make.py`` cuts the settling time of gu_c2_x1 until exactly one point has not
+       settled, and ``make lib`` must fail; just past that it passes. A fake ngspice in
+       ``tests/test_char_units.py`` fails each record check.
    * - 11
      - ngspice keeps every transient plot in memory, 1.45 MB per run and about 8.7 GB for one XOR3
        constraint group in a single process.
      - moderate
      - Each plot is destroyed once it has been measured, and the runner prints the resident memory of its
        largest worker.
-     - CI prints that figure and holds it under a stated limit. Not built yet: ``sow:char:runner``.
+     - ``make lib`` prints that figure, and fails when a worker passes 100 MB; each worker stays near
+       26 MB.
    * - 12
      - The installed flow's track script lays Metal2 at a 0.42 um pitch instead of the technology LEF's
        0.48 um, so a pin one track wide lands on a track at only one placement in seven.

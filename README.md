@@ -11,7 +11,7 @@ The machine must provide `$PYTHON_EXE` (a Python 3.11 with `klayout.db`), `$PDK_
 the `signoff` command. On a fresh machine, two commands are used:
 
 ```
-make setup all    # build/venv, then the GDS and LEF of every cell
+make setup all    # build/venv, then the GDS, LEF, Liberty and Verilog of every cell
 make test         # unit tests (pytest)
 ```
 
@@ -22,11 +22,12 @@ make test         # unit tests (pytest)
 | `setup` | `build/venv` with pytest; the package itself is imported from the source tree through `PYTHONPATH` |
 | `gds` | `build/gds/CELL.gds` for every cell |
 | `lef` | `build/lef/CELL.lef` from the GDS |
-| `views` | copies the rebuilt LEF to `lef/` for committing |
 | `template` | regenerates `gudrel/template.py` from the kit's stdcell GDS |
-| `verilog` | checks that every cell has its `cells/CELL/CELL.v` (no generator yet) |
+| `lib` | extracts the cells and the kit inverter, then characterises every cell at typ and slow into `build/lib/` |
+| `verilog` | `build/verilog/gudrel.v`: the hand-written models of `cells/` with specify blocks from the committed Liberty |
+| `views` | copies the rebuilt LEF and Liberty to `lef/` and `lib/`, then writes and copies `verilog/gudrel.v` |
 | `test` | runs pytest |
-| `extract` | `signoff extract signoff/gudrel.toml` |
+| `extract` | `signoff extract signoff/gudrel.toml` for every cell and sg13g2_inv_1 |
 | `coupling` | extracts, then prints each cell's largest coupling between its rails and from an input to a rail |
 | `data-delay` | one ngspice run of gu_dcvsl_xor2 beside sg13g2_xor2_1 after extraction, written to `doc/data_delay.md` |
 | `signoff` | `signoff run signoff/gudrel.toml` |
@@ -58,9 +59,12 @@ still failing is listed, with its reason, in `signoff/pending`. The configuratio
 
 | Folder | Contents |
 |---|---|
-| `gudrel/` | rule table, layers, template, primitives, cell PCells, library, GDS and LEF writers |
+| `gudrel/` | rule table, layers, template, primitives, cell PCells, library, GDS, LEF and Verilog writers |
+| `gudrel/char/` | the characteriser: delay grid, leakage, setup and hold runs, Liberty writer |
 | `cells/` | per cell, the hand-written CDL and the Verilog model |
 | `lef/` | committed LEF views |
+| `lib/` | committed Liberty, typ (1.20 V, 25 C) and slow (1.08 V, 125 C), written by `make lib` |
+| `verilog/` | committed Verilog view, written by `make verilog` |
 | `signoff/` | sign-off configuration and pending list |
 | `tools/` | generators of committed files, such as the template measurement |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |

@@ -68,7 +68,8 @@ datasheets: extract | $(SETUP)
 	$(PYTHON) -m gudrel.datasheet $(LIBERTY:%=--lib %) --kit build/datasheets/kit.json --out doc/datasheets $(CELLS)
 
 # CHECKS
-test: | $(SETUP)
+# The characteriser's cross-checks simulate the extracted netlists, so the tests extract first.
+test: extract | $(SETUP)
 	$(PYTHON) -m pytest -q
 
 signoff: all

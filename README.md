@@ -12,7 +12,7 @@ the `signoff` command. On a fresh machine, two commands are used:
 
 ```
 make setup all    # build/venv, then the GDS, LEF, Liberty and Verilog of every cell
-make test         # unit tests (pytest)
+make test         # extracts the cells, then runs the tests (pytest)
 ```
 
 `.ci/run` calls the same test command, rebuilds every view and then runs the whole sign-off.
@@ -26,7 +26,7 @@ make test         # unit tests (pytest)
 | `lib` | extracts the cells and the kit inverter, then characterises every cell at typ and slow into `build/lib/` |
 | `verilog` | `build/verilog/gudrel.v`: the hand-written models of `cells/` with specify blocks from the committed Liberty |
 | `views` | copies the rebuilt LEF and Liberty to `lef/` and `lib/`, then writes and copies `verilog/gudrel.v` |
-| `test` | runs pytest |
+| `test` | extracts the cells and the kit inverter, then runs pytest |
 | `extract` | `signoff extract signoff/gudrel.toml` for every cell and sg13g2_inv_1 |
 | `coupling` | extracts, then prints each cell's largest coupling between its rails and from an input to a rail |
 | `data-delay` | one ngspice run of gu_dcvsl_xor2 beside sg13g2_xor2_1 after extraction, written to `doc/data_delay.md` |

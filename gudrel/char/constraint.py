@@ -1,10 +1,9 @@
 from pathlib import Path
 
 from gudrel.char import spec
-from gudrel.char.groups import peak_memory_mb, write_record
-from gudrel.char.measure import MeasureError, finite, read_waves, transition, value_at
-from gudrel.char.simulate import (CONSTRAINT_OPTIONS, START_NS, MAX_STEP_NS, STEP_NS, Edge, Session, SimulationError, deck, node,
-                                  sources)
+from gudrel.char.groups import peak_memory_mb, point_waves, write_record
+from gudrel.char.measure import MeasureError, finite, transition, value_at
+from gudrel.char.simulate import CONSTRAINT_OPTIONS, START_NS, Edge, Session, deck, node, sources, transient
 
 STEP_LIMIT = 12
 SEED_WIDENINGS = 3
@@ -140,13 +139,7 @@ def run_constraint(cell, corner, netlist, inverter, constraint, folder, program=
         lines = []
         for case, suffix in zip(constraint.cases, suffixes):
             lines += sources(cell.inputs, start_levels(constraint, case), edges, corner.vdd, suffix)
-        lines += [f"tran {STEP_NS:g}n {stop * 1e9 + 0.05:.6f}n 0 {MAX_STEP_NS:g}n",
-                  f"wrdata {name} {' '.join(saved)}", "destroy all"]
-        printed = session.send(lines)
-        if not any("No. of Data Rows" in line for line in printed):
-            raise MeasureError("the transient wrote no data")
-        waves = read_waves(folder / name)
-        (folder / name).unlink()
+        waves = point_waves(session.send(lines + transient(stop, name, saved)), folder / name)
         return [judge(waves, case, suffix, pre_middle, stop, corner.vdd)
                 for case, suffix in zip(constraint.cases, suffixes)]
 

@@ -29,16 +29,23 @@ def write_record(handle, record):
     handle.flush()
 
 
-def finish_point(records, record, printed, waves, figures):
-    """Measure one point's waveform file with figures(waves), write its record and delete the file."""
+def point_waves(printed, waves):
+    """The waveforms that one transient wrote, read and then deleted."""
     try:
         if not any("No. of Data Rows" in line for line in printed):
             raise MeasureError("the transient wrote no data")
-        record.update(figures(read_waves(waves)), status="ok")
+        return read_waves(waves)
+    finally:
+        Path(waves).unlink(missing_ok=True)
+
+
+def finish_point(records, record, printed, waves, figures):
+    """Measure one point's waveform file with figures(waves), write its record and delete the file."""
+    try:
+        record.update(figures(point_waves(printed, waves)), status="ok")
     except MeasureError as error:
         record.update(status="failed", error=str(error))
     write_record(records, record)
-    Path(waves).unlink(missing_ok=True)
 
 
 def peak_memory_mb():

@@ -138,7 +138,7 @@ def assemble(cell, corner, records):
     arcs = {}
     for arc in cell.arcs():
         key = f"{arc.pin}>{arc.output}>{arc.edge}"
-        table, sources = [], []
+        table = []
         for slew_index in range(len(spec.SLEWS)):
             row = []
             for load_index in range(len(spec.LOADS)):
@@ -146,9 +146,8 @@ def assemble(cell, corner, records):
                               for job, found in mine.items()
                               if job.kind == "grid" and (slew_index, load_index) in found
                               and key in found[(slew_index, load_index)]["arcs"]]
-                source, figures = slowest(candidates)
+                _, figures = slowest(candidates)
                 row.append(figures)
-                sources.append(source)
             table.append(row)
         arcs[arc] = table
     charges = {}

@@ -129,10 +129,14 @@ def pwl(start, edges, pin, vdd):
 def commands(inputs, start, edges, stop, vdd, loads, waves, saved, suffix="", max_step=MAX_STEP_NS):
     lines = sources(inputs, start, edges, vdd, suffix)
     lines += [f"alter cload_{node(output)}{suffix} = {load:g}p" for output, load in loads.items()]
-    lines += [f"tran {STEP_NS:g}n {stop * 1e9 + 0.05:.6f}n 0 {max_step:g}n",
-              f"wrdata {waves} {' '.join(saved)}",
-              "destroy all"]
-    return lines
+    return lines + transient(stop, waves, saved, max_step)
+
+
+def transient(stop, waves, saved, max_step=MAX_STEP_NS):
+    """The run to just past stop, its waveforms written to waves, and its plot destroyed."""
+    return [f"tran {STEP_NS:g}n {stop * 1e9 + 0.05:.6f}n 0 {max_step:g}n",
+            f"wrdata {waves} {' '.join(saved)}",
+            "destroy all"]
 
 
 def sources(inputs, start, edges, vdd, suffix=""):

@@ -18,7 +18,7 @@ endif
 
 JOBS ?= 2
 
-.PHONY: all setup gds lef lib views template verilog datasheets test signoff extract coupling data-delay
+.PHONY: all setup gds lef lib views template verilog datasheets test signoff extract coupling data-delay variants
 
 all: gds lef lib verilog
 
@@ -74,6 +74,11 @@ test: extract | $(SETUP)
 
 signoff: all
 	signoff run signoff/gudrel.toml
+
+# Cells at sizes other than their CDL's, each built under its own name and judged by drc, lvs and lef alone
+variants: | $(SETUP)
+	$(PYTHON) -m gudrel.variants --cases tests/cases/variants.toml --config signoff/variants.toml --out build/variants
+	signoff run signoff/variants.toml --only drc,lvs,lef
 
 extract: gds
 	signoff extract signoff/gudrel.toml $(CELLS) sg13g2_inv_1

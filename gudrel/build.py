@@ -30,18 +30,27 @@ def sizes_from_schematic(cell, devices, fingers=None):
     return sizes
 
 
-def build_cell(cell, out_dir):
+def build_cell(cell, out_dir, sizes=None, name=None):
+    """Writes OUT_DIR/NAME.gds with the cell drawn at the CDL's sizes, or at the sizes given."""
     cells = known_cells()
     if cell not in cells:
         raise LayoutError(f"unknown cell {cell}; known cells are {', '.join(sorted(cells))}")
     from gudrel.cells import PCELLS
-    sizes = sizes_from_schematic(cell, PCELLS[cell].devices, PCELLS[cell].fingers)
+    declaration = PCELLS[cell]
+    if sizes is None:
+        sizes = sizes_from_schematic(cell, declaration.devices, declaration.fingers)
+    else:
+        kinds = cdl.read(cell)
+        for device, (w, l) in sizes.items():
+            check_device(device, kinds.device(device).kind, w, l, declaration.fingers.get(device, 1))
+    name = name or cell
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(cell)
+    top = layout.create_cell(name)
     cells[cell](Drawer(top), sizes)
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{cell}.gds"
+    target = out_dir / f"{name}.gds"
     handle, partial = tempfile.mkstemp(suffix=".gds", dir=out_dir)
     os.close(handle)
     try:

@@ -18,10 +18,13 @@ PLAN = [((0, 0), "A first")]
 
 
 def spec_bound(row):
-    rows = tomllib.loads((ROOT / "signoff" / "gudrel.toml").read_text()).get("spec", [])
+    """The bound of a spec row, from the configuration and the locked limits that it includes."""
+    rows = []
+    for name in ("gudrel.toml", "gudrel.limits.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     found = [entry["max"] for entry in rows if entry["name"] == row]
     if len(found) != 1:
-        pytest.fail(f"signoff/gudrel.toml holds {len(found)} [[spec]] rows named {row}, not one")
+        pytest.fail(f"the sign-off configuration holds {len(found)} [[spec]] rows named {row}, not one")
     return found[0]
 
 

@@ -31,6 +31,7 @@ make test         # extracts the cells, then runs the tests (pytest)
 | `coupling` | extracts, then prints each cell's largest coupling between its rails and from an input to a rail |
 | `data-delay` | one ngspice run of gu_dcvsl_xor2 beside sg13g2_xor2_1 after extraction, written to `doc/data_delay.md` |
 | `signoff` | `signoff run signoff/gudrel.toml` |
+| `variants` | builds the cells of `tests/cases/variants.toml` at sizes other than their CDL's, each under its own name with a resized copy of its CDL, and runs drc, lvs and lef on them with `signoff/variants.toml` |
 
 The list of cells is the `CELLS` variable at the top of the Makefile.
 

@@ -6,3 +6,15 @@ name = "gu_tgedcvsl_xor2_narrow"
 cell = "gu_tgedcvsl_xor2"
 about = "Every device at 0.15 um and the foot at 0.3 um, the narrowest that the cell allows."
 sizes = {MPP1 = [0.15, 0.13], MPP2 = [0.15, 0.13], MPK1 = [0.15, 0.13], MPK2 = [0.15, 0.13], MNX1 = [0.15, 0.13], MNX2 = [0.15, 0.13], MNT1 = [0.15, 0.13], MNT2 = [0.15, 0.13], MNF = [0.3, 0.13], MTN1 = [0.15, 0.13], MTP1 = [0.15, 0.13], MTN2 = [0.15, 0.13], MTP2 = [0.15, 0.13], MTN3 = [0.15, 0.13], MTP3 = [0.15, 0.13], MTN4 = [0.15, 0.13], MTP4 = [0.15, 0.13], MIN1 = [0.15, 0.13], MIP1 = [0.15, 0.13], MIN2 = [0.15, 0.13], MIP2 = [0.15, 0.13], MSP1 = [0.15, 0.13], MSN1 = [0.15, 0.13], MWP1 = [0.15, 1.0], MWN1 = [0.15, 1.0], MSP2 = [0.15, 0.13], MSN2 = [0.15, 0.13], MWP2 = [0.15, 1.0], MWN2 = [0.15, 1.0]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_long_weak_n"
+cell = "gu_dcvsl_xor2"
+about = "MWN2 at 2.0 um, twice the length of MWP2 above it, so that the poly line joining the two gates must keep to the PMOS gate's length."
+sizes = {MWN2 = [0.15, 2.0]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_odd_tree"
+cell = "gu_dcvsl_xor2"
+about = "MN1 at 0.135 um, an odd number of grid steps, so that its gate must still lie inside its column."
+sizes = {MN1 = [0.74, 0.135]}

@@ -18,3 +18,9 @@ name = "gu_dcvsl_xor2_odd_tree"
 cell = "gu_dcvsl_xor2"
 about = "MN1 at 0.135 um, an odd number of grid steps, so that its gate must still lie inside its column."
 sizes = {MN1 = [0.74, 0.135]}
+
+[[variant]]
+name = "gu_ac2p_x1_odd"
+cell = "gu_ac2p_x1"
+about = "Every gate an odd number of grid steps long, and MN2 one step longer than MN1 beside it."
+sizes = {MN1 = [0.74, 0.135], MP1 = [1.0, 0.135], MN2 = [0.74, 0.145], MNO = [0.74, 0.135], MPO = [1.0, 0.135], MNK = [0.15, 1.005], MPK = [0.15, 1.005]}

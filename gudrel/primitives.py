@@ -29,6 +29,12 @@ def snap(value):
     return steps * GRID
 
 
+def midpoint(x0, x1):
+    """The grid point halfway from x0 to x1, or one step left of the middle where the span is odd."""
+    steps = round((x1 - x0) / GRID)
+    return snap(x0 + (steps // 2) * GRID)
+
+
 def to_dbu(value):
     return int(round(value / DBU))
 
@@ -172,7 +178,17 @@ class Column:
 
     @property
     def centre(self):
-        return snap((self.x0 + self.x1) / 2)
+        return midpoint(self.x0, self.x1)
+
+    def gate_span(self, device):
+        """x range of a gate on the column's centre line. The half length is taken from the centre in whole
+        steps, so that a gate an odd number of steps long still lies inside a column of its own length."""
+        x0 = snap(self.centre - (round(device.length / GRID) // 2) * GRID)
+        x1 = snap(x0 + device.length)
+        if x0 < self.x0 - 1e-9 or x1 > self.x1 + 1e-9:
+            raise LayoutError(f"gate {device.name} of l = {device.length} does not fit its column "
+                              f"from x={self.x0:.3f} to x={self.x1:.3f}")
+        return x0, x1
 
     def rows(self):
         return (("n", self.nmos), ("p", self.pmos))
@@ -265,11 +281,11 @@ class Matrix:
                     if device is None:
                         continue
                     y0, y1 = row_extent(row, device.width)
-                    x0 = snap(column.centre - device.length / 2)
-                    drawer.box(layers.ACTIV, x0, y0, x0 + device.length, y1)
+                    x0, x1 = column.gate_span(device)
+                    drawer.box(layers.ACTIV, x0, y0, x1, y1)
                     cap = RULES["Gat_c"]
-                    drawer.box(layers.GATPOLY, x0, y0 - cap, x0 + device.length, y1 + cap)
-                    geometry["gates"][device.name] = (x0, x0 + device.length, y0 - cap, y1 + cap)
+                    drawer.box(layers.GATPOLY, x0, y0 - cap, x1, y1 + cap)
+                    geometry["gates"][device.name] = (x0, x1, y0 - cap, y1 + cap)
             elif column.kind == "diffusion":
                 for row in ("nmos", "pmos"):
                     node = getattr(column, row)
@@ -315,14 +331,29 @@ class Matrix:
         if node is None or not node.contact:
             return None
         left, right = self._neighbours(index, row)
+        if left is None and right is None:
+            raise LayoutError(f"diffusion {node.net} has no gate beside it")
+
+        # Where both rows contact one net beside a column of gates of different lengths, the gap is taken from
+        # the longer gate in both, so that the net keeps one contact column.
+        shared = [other for other in ("nmos", "pmos") if getattr(column, other) is not None
+                  and getattr(column, other).contact and getattr(column, other).net == node.net]
         half = RULES["Cnt_a"] / 2
         if left is not None:
-            return snap(self._gate_edge(index - 1, left, right=True) + self._left_gap(index) + column.pad + half)
-        if right is not None:
-            height = self.diffusion_height(index, row)
-            return snap(self._gate_edge(index + 1, right, right=False) - self._gap(right, height)[0]
-                        - column.pad_right - half)
-        raise LayoutError(f"diffusion {node.net} has no gate beside it")
+            edge = max(self._gate_edges(index, shared, left=True))
+            return snap(edge + self._left_gap(index) + column.pad + half)
+        edge = min(self._gate_edges(index, shared, left=False))
+        height = self.diffusion_height(index, row)
+        return snap(edge - self._gap(right, height)[0] - column.pad_right - half)
+
+    def _gate_edges(self, index, rows, left):
+        """Edges that face diffusion column index, of the gates in these rows on its left or on its right."""
+        edges = []
+        for row in rows:
+            device = self._neighbours(index, row)[0 if left else 1]
+            if device is not None:
+                edges.append(self._gate_edge(index - 1 if left else index + 1, device, right=left))
+        return edges
 
     def _left_gap(self, index):
         """Contact gap after the left gate, the same in both rows so that the two contacts share a column."""
@@ -337,9 +368,8 @@ class Matrix:
     def _gate_edge(self, index, device, right):
         if device is None:
             return None
-        column = self.columns[index]
-        x0 = snap(column.centre - device.length / 2)
-        return x0 + device.length if right else x0
+        x0, x1 = self.columns[index].gate_span(device)
+        return x1 if right else x0
 
 
 # CELL FRAME

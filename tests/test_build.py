@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gudrel import build, cdl, lef, pinaccess, primitives
-from gudrel.cells import PCELLS, gu_ac2p_x1
+from gudrel.cells import PCELLS, base, gu_ac2p_x1
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(PCELLS)
@@ -397,25 +397,38 @@ def test_wide_pin_keeps_the_wide_line_space(spans, space):
     assert gu_ac2p_x1.spacing(*spans) == pytest.approx(space)
 
 
-@pytest.mark.parametrize("length, pad", [(0.13, 0.0), (0.135, 0.005), (1.995, 0.005), (2.0, 0.0)])
-def test_odd_gate_length_gives_the_diffusions_beside_it_a_step(length, pad):
-    device = gu_ac2p_x1.sized({"MK": (0.15, length), "MO": (0.15, 0.13)})
-    cols = [
-        primitives.Column("diffusion", nmos=primitives.Node("qn")),
-        primitives.Column("gate", nmos=device("MO", "a"), pmos=device("MK", "b")),
-        primitives.Column("diffusion", nmos=primitives.Node("VSS")),
-    ]
-    gu_ac2p_x1.allow_for_odd_lengths(cols)
-    assert (cols[0].pad_right, cols[2].pad_right) == (pytest.approx(pad), pytest.approx(pad))
-
-
-@pytest.mark.parametrize("nmos, pmos", [((1.0, 3.0), (1.935, 2.065)), ((1.935, 2.065), (1.0, 3.0))])
-def test_joined_gates_keep_the_shorter_length(layout_cell, nmos, pmos):
+# The joining line keeps the shorter gate's length whichever row holds it, and an odd length takes its
+# contact on the grid point left of the middle.
+@pytest.mark.parametrize("nmos, pmos, line, x", [
+    ((1.0, 3.0), (1.935, 2.065), (1935, 2065), 2.0),
+    ((1.935, 2.065), (1.0, 3.0), (1935, 2065), 2.0),
+    ((1.0, 3.0), (1.935, 2.07), (1935, 2070), 2.0),
+    ((1.935, 2.07), (1.0, 3.0), (1935, 2070), 2.0),
+])
+def test_joined_gates_keep_the_shorter_length(layout_cell, nmos, pmos, line, x):
     drawer = primitives.Drawer(layout_cell)
     gates = {"MN": (*nmos, 0.3, 1.4), "MP": (*pmos, 2.5, 3.48)}
-    assert gu_ac2p_x1.join_gates(drawer, gates, "MN", "MP") == pytest.approx(2.0)
+    assert base.join_gates(drawer, gates, "MN", "MP") == pytest.approx(x)
     poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0)))
-    assert poly.bbox() == db.Box(1935, 1390, 2065, 2510)
+    assert poly.bbox() == db.Box(line[0], 1390, line[1], 2510)
+
+
+@pytest.mark.parametrize("nmos, pmos, shared", [
+    ((1.0, 1.5), (1.0, 1.13), True), ((1.0, 1.5), (0.995, 1.125), False),
+    ((1.0, 1.13), (1.0, 1.5), True), ((0.995, 1.125), (1.0, 1.5), False),
+])
+def test_joined_gates_that_are_not_nested_fail(layout_cell, nmos, pmos, shared):
+    drawer = primitives.Drawer(layout_cell)
+    gates = {"MN": (*nmos, 0.3, 1.4), "MP": (*pmos, 2.5, 3.48)}
+    if shared:
+        base.join_gates(drawer, gates, "MN", "MP")
+    else:
+        with pytest.raises(primitives.LayoutError, match="MN and MP are not nested"):
+            base.join_gates(drawer, gates, "MN", "MP")
+
+
+def test_ac2p_joins_gates_with_the_shared_definition():
+    assert gu_ac2p_x1.join_gates is base.join_gates
 
 
 @pytest.fixture

@@ -229,6 +229,87 @@ def test_tap_geometry(layout, kind, sites):
     assert [box.center().x for box in boxes] == [240 + 480 * site for site in range(sites)]
 
 
+# GATE MATRIX
+
+def matrix_geometry(layout, lengths, start=0.0, nets=("a", "b")):
+    """A gate column between two diffusions, with a gate of each given length in its row (None for none)."""
+    rows = {row: length for row, length in zip(("nmos", "pmos"), lengths) if length is not None}
+    columns = [
+        primitives.Column("diffusion", **{row: primitives.Node(nets[0]) for row in rows}),
+        primitives.Column("gate", **{row: primitives.Device(f"m{row[0]}", 0.5, length, "g")
+                                     for row, length in rows.items()}),
+        primitives.Column("diffusion", **{row: primitives.Node(net) for row, net in zip(rows, nets[1:] * 2)}),
+    ]
+    matrix = primitives.Matrix(columns)
+    matrix.place(start)
+    cell = layout.create_cell(f"matrix{layout.cells()}")
+    geometry = matrix.draw(primitives.Drawer(cell))
+    return columns, geometry, cell
+
+
+def contacts_of(geometry, net):
+    return {row: x for row, x, _, _ in geometry["contacts"][net]}
+
+
+@pytest.mark.parametrize("x0, x1, middle", [
+    (0.0, 0.13, 0.065), (0.0, 0.135, 0.065), (0.005, 0.14, 0.07), (1.0, 1.005, 1.0), (-0.135, 0.0, -0.07),
+])
+def test_midpoint_takes_the_step_left_of_an_odd_span(x0, x1, middle):
+    assert primitives.midpoint(x0, x1) == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("start", [0.0, 0.005])
+@pytest.mark.parametrize("length", [0.13, 0.135, 0.995, 1.0, 1.005, 2.0])
+def test_gate_lies_inside_its_column(layout, length, start):
+    columns, geometry, cell = matrix_geometry(layout, (length, None), start)
+    x0, x1, _, _ = geometry["gates"]["mn"]
+    assert columns[1].x0 - 1e-9 <= x0 and x1 <= columns[1].x1 + 1e-9
+    assert x1 - x0 == pytest.approx(length)
+    assert [(box.left, box.right) for box in gate_boxes(cell)] == [(um(x0), um(x1))]
+
+    # Contact to gate, Cnt_f on both sides
+    half = RULES["Cnt_a"] / 2
+    assert x0 - (contacts_of(geometry, "a")["n"] + half) >= RULES["Cnt_f"] - 1e-9
+    assert (contacts_of(geometry, "b")["n"] - half) - x1 >= RULES["Cnt_f"] - 1e-9
+
+
+@pytest.mark.parametrize("start", [0.0, 0.005])
+@pytest.mark.parametrize("lengths", [(0.13, 0.135), (0.135, 0.13), (1.0, 0.135), (0.135, 1.0), (2.0, 1.005),
+                                     (1.005, 2.0)])
+def test_gates_of_different_lengths_share_the_column_centre(layout, lengths, start):
+    columns, geometry, _ = matrix_geometry(layout, lengths, start)
+    gates = [geometry["gates"][name] for name in ("mn", "mp")]
+    for (x0, x1, _, _), length in zip(gates, lengths):
+        assert columns[1].x0 - 1e-9 <= x0 and x1 <= columns[1].x1 + 1e-9
+        assert x1 - x0 == pytest.approx(length)
+    assert {round(primitives.midpoint(x0, x1), 6) for x0, x1, _, _ in gates} == {round(columns[1].centre, 6)}
+
+    # One contact column per net, clear of the longer gate
+    half = RULES["Cnt_a"] / 2
+    left, right = contacts_of(geometry, "a"), contacts_of(geometry, "b")
+    assert left["n"] == pytest.approx(left["p"]) and right["n"] == pytest.approx(right["p"])
+    assert min(x0 for x0, _, _, _ in gates) - (left["n"] + half) >= RULES["Cnt_f"] - 1e-9
+    assert (right["n"] - half) - max(x1 for _, x1, _, _ in gates) >= RULES["Cnt_f"] - 1e-9
+
+
+@pytest.mark.parametrize("lengths, shift", [((2.0, 1.0), 0.5), ((1.0, 2.0), -0.5)])
+def test_contacts_of_different_nets_keep_their_own_gate_gap(layout, lengths, shift):
+    _, geometry, _ = matrix_geometry(layout, lengths, nets=("a", "VSS", "VDD"))
+    assert contacts_of(geometry, "VSS")["n"] - contacts_of(geometry, "VDD")["p"] == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("length, fits", [(0.13, True), (0.135, False)])
+def test_gate_one_step_longer_than_its_column_fails(length, fits):
+    column = primitives.Column("gate")
+    column.x0, column.x1 = 1.0, 1.13
+    device = primitives.Device("m1", 0.5, length, "g")
+    if fits:
+        assert column.gate_span(device) == (pytest.approx(1.0), pytest.approx(1.13))
+    else:
+        with pytest.raises(LayoutError, match="m1 of l = 0.135 does not fit"):
+            column.gate_span(device)
+
+
 # PARAMETER LIMITS
 
 LIMITS = [

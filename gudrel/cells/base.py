@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gudrel import cdl, layers, template
-from gudrel.primitives import Drawer, LayoutError, check_device, frame, snap
+from gudrel.primitives import Drawer, LayoutError, check_device, frame, midpoint, snap
 from gudrel.rules import RULES
 
 TRACK = template.M2_TRACK_PITCH
@@ -47,11 +47,15 @@ class CellPCell(db.PCellDeclarationHelper):
 
 
 def join_gates(drawer, gates, name_n, name_p):
-    """One poly line from an NMOS gate up to the PMOS gate above it; returns its x."""
-    x0, x1, _, top = gates[name_n]
-    _, _, bottom, _ = gates[name_p]
+    """One poly line from an NMOS gate up to the PMOS gate above it, as long as the shorter of the two, so
+    that the longer gate's length never reaches the other row; returns its x."""
+    n0, n1, _, top = gates[name_n]
+    p0, p1, bottom, _ = gates[name_p]
+    x0, x1 = max(n0, p0), min(n1, p1)
+    if x1 - x0 < min(n1 - n0, p1 - p0) - 1e-9:
+        raise LayoutError(f"gates {name_n} and {name_p} are not nested, so the line would be narrower than both")
     drawer.box(layers.GATPOLY, x0, top - 0.01, x1, bottom + 0.01)
-    return snap((x0 + x1) / 2)
+    return midpoint(x0, x1)
 
 
 def join_rows(drawer, contacts, net):

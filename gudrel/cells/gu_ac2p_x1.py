@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from gudrel import layers, template
-from gudrel.cells.base import TRACK, CellPCell, join_rows, rail_strap, sites_for, track
+from gudrel.cells.base import TRACK, CellPCell, join_gates, join_rows, rail_strap, sites_for, track
 from gudrel.primitives import (CONTACTED_ACTIV, EDGE_ACTIV, EDGE_METAL1, GRID, JOG_GAP, N_BOTTOM, P_TOP, Column,
-                               Device, Drawer, LayoutError, Matrix, Node, contact_row, frame, snap)
+                               Device, Drawer, LayoutError, Matrix, Node, contact_row, frame, midpoint, snap)
 from gudrel.rules import RULES
 
 NAME = "gu_ac2p_x1"
@@ -86,16 +86,6 @@ def spacing(*spans):
     return RULES["M1_e"] if any(x1 - x0 >= RULES["M1_e_w"] - 1e-9 for x0, x1 in spans) else M1_SPACE
 
 
-def join_gates(drawer, gates, name_n, name_p):
-    """One poly line from an NMOS gate up to the PMOS gate above it, as long as the shorter of the two, so
-    that the longer gate's width never reaches the other row; returns its x."""
-    n0, n1, _, top = gates[name_n]
-    p0, p1, bottom, _ = gates[name_p]
-    x0, x1 = max(n0, p0), min(n1, p1)
-    drawer.box(layers.GATPOLY, x0, top - 0.01, x1, bottom + 0.01)
-    return snap((x0 + x1) / 2)
-
-
 def gate_contact(drawer, gates, name_n, name_p, y, metal):
     """A poly contact at y on the line that joins two gates. Where a gate is longer than the line and ends less
     than Gat_b from the pad, the gap is filled, as it would leave a notch."""
@@ -109,18 +99,6 @@ def gate_contact(drawer, gates, name_n, name_p, y, metal):
             half = min(x1 - x0, 2 * POLY_PAD) / 2
             drawer.box(layers.GATPOLY, x - half, y, x + half, bottom + 0.01 if above else top - 0.01)
     return x
-
-
-def allow_for_odd_lengths(cols):
-    """Matrix rounds the centre of a gate that is an odd number of grid steps long, which can move the gate one
-    step into the diffusion on either side, so both diffusions are given one step more."""
-    for index, column in enumerate(cols):
-        if column.kind != "gate":
-            continue
-        steps = round(max(device.length for _, device in column.rows() if device is not None) / GRID)
-        if steps % 2:
-            for side in (cols[index - 1], cols[index + 1]):
-                side.pad_right = snap(side.pad_right + GRID)
 
 
 def widen(column):
@@ -154,7 +132,6 @@ def fit_output(name, cols, inputs, qn_index, out_index, qn_extra=None):
     """Pads the qn column clear of the last input pin and the keeper contact, then the output column clear of
     the output gate contact and wide enough for its pin. qn_extra(geometry) gives any further gap the qn
     column needs on its right."""
-    allow_for_odd_lengths(cols)
     last_pin = align_inputs(cols, inputs)
     qn, out = cols[qn_index], cols[out_index]
     keeper = cols[qn_index + 1].nmos.name
@@ -163,7 +140,7 @@ def fit_output(name, cols, inputs, qn_index, out_index, qn_extra=None):
         geometry = trial(cols)
         gates = geometry["gates"]
         x_qn = contact_x(geometry, "qn", "n")
-        x_keeper = snap((gates[keeper][0] + gates[keeper][1]) / 2)
+        x_keeper = midpoint(gates[keeper][0], gates[keeper][1])
         short = max(last_pin[1] + spacing(last_pin) + HALF_WIRE - x_qn, 0.0)
         if short > 1e-9:
             qn.pad = snap(qn.pad + short)
@@ -175,7 +152,7 @@ def fit_output(name, cols, inputs, qn_index, out_index, qn_extra=None):
             qn.pad_right = snap(qn.pad_right + short)
             continue
         x_out = contact_x(geometry, cols[out_index].nmos.net, "n")
-        x_gate = snap((gates[output][0] + gates[output][1]) / 2)
+        x_gate = midpoint(gates[output][0], gates[output][1])
         short = max(x_gate + 2 * HALF_WIRE + M1_SPACE - x_out, 0.0)
         if short > 1e-9:
             out.pad = snap(out.pad + short)
@@ -252,7 +229,7 @@ def draw_inputs(drawer, cols, inputs, geometry, levels, pins):
         else:
             x0, x1, _, top = gates[column.nmos.name]
             drawer.box(layers.GATPOLY, x0, top - 0.01, x1, middle)
-            x = snap((x0 + x1) / 2)
+            x = midpoint(x0, x1)
             drawer.poly_contact(x, middle)
         y0, y1 = pins[order % 2]
         x0, x1 = pin_span(x)

@@ -24,3 +24,9 @@ name = "gu_ac2p_x1_odd"
 cell = "gu_ac2p_x1"
 about = "Every gate an odd number of grid steps long, and MN2 one step longer than MN1 beside it."
 sizes = {MN1 = [0.74, 0.135], MP1 = [1.0, 0.135], MN2 = [0.74, 0.145], MNO = [0.74, 0.135], MPO = [1.0, 0.135], MNK = [0.15, 1.005], MPK = [0.15, 1.005]}
+
+[[variant]]
+name = "gu_tgedcvsl_xor2_long_inverter_n"
+cell = "gu_tgedcvsl_xor2"
+about = "MIN1 at 0.5 um over MIP1 at 0.13 um, so that the line joining them is narrower than MIN1 where the A strap meets it, with odd lengths on MIP2 and MTN1 and MWN2 at 2.0 um."
+sizes = {MIN1 = [0.3, 0.5], MIP1 = [0.45, 0.13], MIP2 = [0.45, 0.135], MTN1 = [0.4, 0.145], MWN2 = [0.15, 2.0]}

@@ -30,3 +30,27 @@ name = "gu_tgedcvsl_xor2_long_inverter_n"
 cell = "gu_tgedcvsl_xor2"
 about = "MIN1 at 0.5 um over MIP1 at 0.13 um, so that the line joining them is narrower than MIN1 where the A strap meets it, with odd lengths on MIP2 and MTN1 and MWN2 at 2.0 um."
 sizes = {MIN1 = [0.3, 0.5], MIP1 = [0.45, 0.13], MIP2 = [0.45, 0.135], MTN1 = [0.4, 0.145], MWN2 = [0.15, 2.0]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_long_sense_n"
+cell = "gu_dcvsl_xor2"
+about = "MSN1 one grid step longer than MSP1 and 0.5 um wide, so that its gate ends less than Gat_b below the Y contact on the line joining the two."
+sizes = {MSN1 = [0.5, 0.135]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_long_cross_n"
+cell = "gu_dcvsl_xor2"
+about = "MNX2 one grid step longer than MPK2, with MPK2 an odd number of steps, so that the Y strap meets the line joining them just above the end of MNX2."
+sizes = {MNX2 = [0.6, 0.14], MPK2 = [0.2, 0.135]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_long_weak_p"
+cell = "gu_dcvsl_xor2"
+about = "MWP2 at 1.0 um and 0.7 um wide over MWN2 at 0.13 um, so that its gate ends less than Gat_b above the yns contact on the line joining the two."
+sizes = {MWP2 = [0.7, 1.0], MWN2 = [0.15, 0.13]}
+
+[[variant]]
+name = "gu_dcvsl_xor2_wide_keeper_p"
+cell = "gu_dcvsl_xor2"
+about = "MPK1 at 0.2 um and 0.6 um wide over MNX1 at 0.13 um, so that its gate reaches past MNX1 and down beside the MPP1 contact pad."
+sizes = {MPK1 = [0.6, 0.2]}

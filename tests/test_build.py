@@ -427,8 +427,8 @@ def test_joined_gates_that_are_not_nested_fail(layout_cell, nmos, pmos, shared):
             base.join_gates(drawer, gates, "MN", "MP")
 
 
-def test_ac2p_joins_gates_with_the_shared_definition():
-    assert gu_ac2p_x1.join_gates is base.join_gates
+def test_ac2p_contacts_gates_with_the_shared_definition():
+    assert gu_ac2p_x1.gate_contact is base.gate_contact
 
 
 @pytest.fixture
@@ -449,7 +449,50 @@ def test_gate_contact_fills_a_gap_beside_a_longer_gate(layout_cell, longer, end,
     gates = {"MN": (*(long if longer == "MN" else short), 0.3, nmos_top),
              "MP": (*(long if longer == "MP" else short), pmos_bottom, 3.48)}
     drawer = primitives.Drawer(layout_cell)
-    assert gu_ac2p_x1.gate_contact(drawer, gates, "MN", "MP", 2.02, "horizontal") == pytest.approx(2.0)
+    assert base.gate_contact(drawer, gates, "MN", "MP", 2.02, "horizontal") == pytest.approx(2.0)
     poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).merged()
     y0, y1 = (2170, round(end * 1000)) if longer == "MP" else (round(end * 1000), 1870)
     assert (db.Region(db.Box(1870, y0, 2130, y1)) - poly).is_empty() == filled
+
+
+# A strap from the left meets the line above a longer NMOS, or from the right below a longer PMOS, and the gap
+# is filled between the gate and the strap over the x range they share.
+@pytest.mark.parametrize("longer, gap, filled", [
+    ("MN", 0.175, True), ("MN", 0.18, False), ("MN", 0.185, False),
+    ("MP", 0.175, True), ("MP", 0.18, False), ("MP", 0.185, False),
+])
+def test_strap_beside_a_longer_gate_is_filled_below_gat_b(layout_cell, longer, gap, filled):
+    short, long = (1.935, 2.065), (1.75, 2.25)
+    gates = {"MN": (*(long if longer == "MN" else short), 0.3, 1.0),
+             "MP": (*(long if longer == "MP" else short), 2.5, 3.48)}
+    if longer == "MN":
+        box, fill = (0.5, 1.0 + gap, 2.0, 1.16 + gap), db.Box(1750, 990, 2000, round((1.01 + gap) * 1000))
+    else:
+        box, fill = (2.0, 2.34 - gap, 3.0, 2.5 - gap), db.Box(2000, round((2.49 - gap) * 1000), 2250, 2510)
+    base.fill_notches(primitives.Drawer(layout_cell), gates, "MN", "MP", box)
+    poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).merged()
+    assert (poly ^ (db.Region(fill) if filled else db.Region())).is_empty()
+
+
+@pytest.mark.parametrize("gates, box", [
+    ({"MN": (1.935, 2.065, 0.3, 1.0), "MP": (1.935, 2.065, 2.5, 3.48)}, (0.5, 1.1, 2.0, 1.26)),
+    ({"MN": (1.75, 2.25, 0.3, 1.0), "MP": (1.935, 2.065, 2.5, 3.48)}, (2.3, 1.1, 3.0, 1.26)),
+    ({"MN": (1.75, 2.25, 0.3, 1.0), "MP": (1.935, 2.065, 2.5, 3.48)}, (0.5, 1.0, 2.0, 1.16)),
+    ({"MN": (1.75, 2.25, 0.3, 1.0), "MP": (1.935, 2.065, 2.5, 3.48)}, (0.5, 0.9, 2.0, 1.06)),
+])
+def test_no_fill_beside_a_gate_no_longer_than_the_line_or_apart_from_the_box(layout_cell, gates, box):
+    base.fill_notches(primitives.Drawer(layout_cell), gates, "MN", "MP", box)
+    assert db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).is_empty()
+
+
+@pytest.mark.parametrize("box", [(2.0, 1.1, 0.5, 1.26), (0.5, 1.26, 2.0, 1.1), (0.5, 1.1, 0.5, 1.26)])
+def test_empty_strap_box_fails(layout_cell, box):
+    gates = {"MN": (1.75, 2.25, 0.3, 1.0), "MP": (1.935, 2.065, 2.5, 3.48)}
+    with pytest.raises(primitives.LayoutError, match="is empty"):
+        base.fill_notches(primitives.Drawer(layout_cell), gates, "MN", "MP", box)
+
+
+def test_strap_beside_an_unknown_gate_fails(layout_cell):
+    gates = {"MN": (1.75, 2.25, 0.3, 1.0)}
+    with pytest.raises(KeyError, match="MP"):
+        base.fill_notches(primitives.Drawer(layout_cell), gates, "MN", "MP", (0.5, 1.1, 2.0, 1.26))

@@ -6,6 +6,7 @@ from gudrel.rules import RULES
 
 TRACK = template.M2_TRACK_PITCH
 PIN_WIDTH = 0.23            # covers an on-track Via1 with its Metal1 enclosure
+POLY_PAD = RULES["Cnt_a"] / 2 + RULES["Cnt_d"]     # half side of a poly contact pad
 
 
 def track(index):
@@ -56,6 +57,36 @@ def join_gates(drawer, gates, name_n, name_p):
         raise LayoutError(f"gates {name_n} and {name_p} are not nested, so the line would be narrower than both")
     drawer.box(layers.GATPOLY, x0, top - 0.01, x1, bottom + 0.01)
     return midpoint(x0, x1)
+
+
+def fill_notches(drawer, gates, name_n, name_p, box):
+    """Poly that meets the line joining two gates, as the box (x0, y0, x1, y1), leaves a notch where a gate
+    longer than the line ends less than Gat_b from it, so the gap is filled over the x range they share."""
+    x0, y0, x1, y1 = box
+    if x1 <= x0 or y1 <= y0:
+        raise LayoutError(f"poly box {box} beside {name_n} and {name_p} is empty")
+    line = min(gates[name][1] - gates[name][0] for name in (name_n, name_p))
+    for name in (name_n, name_p):
+        g0, g1, bottom, top = gates[name]
+        left, right = max(x0, g0), min(x1, g1)
+        if g1 - g0 <= line + 1e-9 or right - left < 1e-9:
+            continue
+        if y0 >= top:
+            gap, low, high = y0 - top, top - 0.01, y0 + 0.01
+        elif y1 <= bottom:
+            gap, low, high = bottom - y1, y1 - 0.01, bottom + 0.01
+        else:
+            continue
+        if 1e-9 < gap < RULES["Gat_b"] - 1e-9:
+            drawer.box(layers.GATPOLY, left, low, right, high)
+
+
+def gate_contact(drawer, gates, name_n, name_p, y, metal):
+    """A poly contact at y on the line that joins two gates; returns its x."""
+    x = join_gates(drawer, gates, name_n, name_p)
+    drawer.poly_contact(x, y, metal=metal)
+    fill_notches(drawer, gates, name_n, name_p, (x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD))
+    return x
 
 
 def join_rows(drawer, contacts, net):

@@ -1,5 +1,5 @@
 from gudrel import layers, template
-from gudrel.cells.base import PIN_WIDTH, TRACK, join_gates, rail_strap, track
+from gudrel.cells.base import PIN_WIDTH, TRACK, fill_notches, gate_contact, join_gates, rail_strap, track
 from gudrel.primitives import Column, Device, LayoutError, Node, snap
 from gudrel.rules import RULES
 
@@ -120,6 +120,15 @@ class Wiring:
 
     def poly_contact(self, net, x, y, metal="horizontal"):
         self.drawer.poly_contact(x, y, metal=metal)
+        self.contact_obstacle(net, x, y, metal)
+
+    def gate_contact(self, net, name_n, name_p, y, metal="horizontal"):
+        """A poly contact on the line that joins two gates; returns its x."""
+        x = gate_contact(self.drawer, self.geometry["gates"], name_n, name_p, y, metal)
+        self.contact_obstacle(net, x, y, metal)
+        return x
+
+    def contact_obstacle(self, net, x, y, metal):
         half = RULES["Cnt_a"] / 2
         cap = half + RULES["M1_c1"]
         if metal == "horizontal":
@@ -138,8 +147,12 @@ class Wiring:
     def metal2(self, points):
         self.drawer.metal2(points)
 
-    def poly_strap(self, x0, x1, y, height=STRAP):
-        self.drawer.box(layers.GATPOLY, x0, y - height / 2, x1, y + height / 2)
+    def poly_strap(self, x0, x1, y, height=STRAP, line=None):
+        """A horizontal poly strap. line names the two joined gates whose line it meets, if any."""
+        box = (min(x0, x1), y - height / 2, max(x0, x1), y + height / 2)
+        self.drawer.box(layers.GATPOLY, *box)
+        if line:
+            fill_notches(self.drawer, self.geometry["gates"], *line, box)
 
     def poly_to(self, name, y):
         """Extends a gate's poly from its end cap to level y, above or below the device."""
@@ -222,25 +235,21 @@ def draw_core(wiring, cell_width):
     x_middle = snap((x_y_inner + x_y_n_inner) / 2)
 
     # STATICIZERS
-    x_sense = join_gates(drawer, geometry["gates"], "MSN1", "MSP1")
-    x_weak = join_gates(drawer, geometry["gates"], "MWN1", "MWP1")
-    wiring.poly_contact("Y", x_sense, Y_LEVEL, metal="vertical")
-    wiring.poly_contact("ys", x_weak, CROSS_LEVEL)
+    x_sense = wiring.gate_contact("Y", "MSN1", "MSP1", Y_LEVEL, metal="vertical")
+    x_weak = wiring.gate_contact("ys", "MWN1", "MWP1", CROSS_LEVEL)
     wiring.metal1([(x_ys, CROSS_LEVEL), (x_weak, CROSS_LEVEL)], "ys")
 
-    x_sense_n = join_gates(drawer, geometry["gates"], "MSN2", "MSP2")
-    x_weak_n = join_gates(drawer, geometry["gates"], "MWN2", "MWP2")
-    wiring.poly_contact("Y_N", x_sense_n, Y_N_LEVEL, metal="vertical")
-    wiring.poly_contact("yns", x_weak_n, YNS_LEVEL)
+    x_sense_n = wiring.gate_contact("Y_N", "MSN2", "MSP2", Y_N_LEVEL, metal="vertical")
+    x_weak_n = wiring.gate_contact("yns", "MWN2", "MWP2", YNS_LEVEL)
     wiring.metal1([(x_weak_n, YNS_LEVEL), (x_yns, YNS_LEVEL)], "yns")
 
     # CROSS-COUPLED PAIR
     # Each rail reaches the far gate on a poly strap that passes under the other rail's column.
     x_gate_y_n = join_gates(drawer, geometry["gates"], "MNX1", "MPK1")
     x_gate_y = join_gates(drawer, geometry["gates"], "MNX2", "MPK2")
-    wiring.poly_strap(x_middle, x_gate_y, Y_LEVEL)
+    wiring.poly_strap(x_middle, x_gate_y, Y_LEVEL, line=("MNX2", "MPK2"))
     wiring.poly_contact("Y", x_middle, Y_LEVEL, metal="vertical")
-    wiring.poly_strap(x_gate_y_n, x_middle, CROSS_LEVEL)
+    wiring.poly_strap(x_gate_y_n, x_middle, CROSS_LEVEL, line=("MNX1", "MPK1"))
     wiring.poly_contact("Y_N", x_middle, CROSS_LEVEL, metal="vertical")
 
     # RAILS

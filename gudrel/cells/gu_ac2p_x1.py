@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gudrel import layers, template
-from gudrel.cells.base import TRACK, CellPCell, join_gates, join_rows, rail_strap, sites_for, track
+from gudrel.cells.base import TRACK, CellPCell, gate_contact, join_rows, rail_strap, sites_for, track
 from gudrel.primitives import (CONTACTED_ACTIV, EDGE_ACTIV, EDGE_METAL1, GRID, JOG_GAP, N_BOTTOM, P_TOP, Column,
                                Device, Drawer, LayoutError, Matrix, Node, contact_row, frame, midpoint, snap)
 from gudrel.rules import RULES
@@ -84,21 +84,6 @@ def pin_span(x):
 def spacing(*spans):
     """Metal1 space beside these pins: a pin box as wide as M1_e_w keeps M1_e from metal that runs beside it."""
     return RULES["M1_e"] if any(x1 - x0 >= RULES["M1_e_w"] - 1e-9 for x0, x1 in spans) else M1_SPACE
-
-
-def gate_contact(drawer, gates, name_n, name_p, y, metal):
-    """A poly contact at y on the line that joins two gates. Where a gate is longer than the line and ends less
-    than Gat_b from the pad, the gap is filled, as it would leave a notch."""
-    x = join_gates(drawer, gates, name_n, name_p)
-    drawer.poly_contact(x, y, metal=metal)
-    line = min(gates[name][1] - gates[name][0] for name in (name_n, name_p))
-    for name, above in ((name_n, False), (name_p, True)):
-        x0, x1, bottom, top = gates[name]
-        gap = bottom - (y + POLY_PAD) if above else (y - POLY_PAD) - top
-        if x1 - x0 > line + 1e-9 and 0 < gap < RULES["Gat_b"] - 1e-9:
-            half = min(x1 - x0, 2 * POLY_PAD) / 2
-            drawer.box(layers.GATPOLY, x - half, y, x + half, bottom + 0.01 if above else top - 0.01)
-    return x
 
 
 def widen(column):

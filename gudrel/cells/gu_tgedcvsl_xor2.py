@@ -156,8 +156,8 @@ class BlockWiring(Wiring):
             for _, x, bottom, top in strips:
                 self.obstacles.append((net, x - HALF_M1, bottom, x + HALF_M1, top))
 
-    def strap(self, x0, x1, level):
-        self.poly_strap(min(x0, x1), max(x0, x1), level)
+    def strap(self, x0, x1, level, line=None):
+        self.poly_strap(min(x0, x1), max(x0, x1), level, line=line)
 
 
 def draw(drawer, sizes):
@@ -203,7 +203,7 @@ def draw(drawer, sizes):
     wiring.poly_strap(x_supply_a_n, x_inverter_a_n, GATE_P_LEVEL, height=2 * PAD)
     x_inverter_a = wiring.gate("MIN1")[0]
     x_supply_a = wiring.contacts("VSS", "n")[-1][1]
-    wiring.strap(wiring.gate("MTN2")[0], x_inverter_a, GATE_LEVEL)
+    wiring.strap(wiring.gate("MTN2")[0], x_inverter_a, GATE_LEVEL, line=("MIN1", "MIP1"))
     wiring.strap(wiring.gate("MTP2")[0], x_ai, GATE_P_LEVEL)
     join_gates(drawer, geometry["gates"], "MIN1", "MIP1")
 
@@ -234,7 +234,7 @@ def draw(drawer, sizes):
     wiring.poly_contact("A_N", x_supply_a_n, GATE_P_LEVEL, metal="vertical")
     low, high = GATE_LEVEL - PAD, GATE_P_LEVEL + PAD
     wiring.pin_on_track("A_N", x_supply_a_n, low, high, join=True)
-    wiring.poly_strap(x_inverter_a, x_supply_a, F_LEVEL, height=2 * PAD)
+    wiring.poly_strap(x_inverter_a, x_supply_a, F_LEVEL, height=2 * PAD, line=("MIN1", "MIP1"))
     wiring.poly_contact("A", x_supply_a, F_LEVEL, metal="vertical")
     wiring.pin_on_track("A", x_supply_a, low, high, span=(0, cell_width - EDGE_METAL1), join=True)
     wiring.pin_on_track("B_N", x_b_n, low, high, join=True)

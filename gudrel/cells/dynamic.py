@@ -274,9 +274,16 @@ def draw_precharge(wiring, core):
     pre_contacts = []
     pad = RULES["Cnt_a"] / 2 + RULES["Cnt_d"]
     pad_side = PIN_WIDTH / 2
-    for name, gate, hub, side in (("MPP1", "MNX1", core.x_y_outer, 1), ("MPP2", "MNX2", core.x_y_n_outer, -1)):
-        _, g0, g1, _, _ = wiring.gate(gate)
-        x_contact = snap(g0 - RULES["Gat_b"] - pad) if side > 0 else snap(g1 + RULES["Gat_b"] + pad)
+    for name, pair, hub, side in (("MPP1", ("MNX1", "MPK1"), core.x_y_outer, 1),
+                                  ("MPP2", ("MNX2", "MPK2"), core.x_y_n_outer, -1)):
+        # A keeper gate longer than the NMOS below reaches past it, so it also counts where it ends within Gat_b
+        # of the pad.
+        near = [wiring.gate(gate) for gate in pair
+                if gate == pair[0] or wiring.gate(gate)[3] < PRE_LEVEL + pad + RULES["Gat_b"] - 1e-9]
+        if side > 0:
+            x_contact = snap(min(gate[1] for gate in near) - RULES["Gat_b"] - pad)
+        else:
+            x_contact = snap(max(gate[2] for gate in near) + RULES["Gat_b"] + pad)
         if side * (x_contact - hub) < HALF_M1 + M1_SPACE + pad_side - 1e-9:
             raise LayoutError(f"{wiring.cell}: no room for the {name} gate contact beside its rail column")
         wiring.poly_to(name, PRE_LEVEL)

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gudrel import build, cdl, lef, pinaccess, primitives
-from gudrel.cells import PCELLS, base, gu_ac2p_x1
+from gudrel.cells import PCELLS, base, dynamic, gu_ac2p_x1
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(PCELLS)
@@ -496,3 +496,32 @@ def test_strap_beside_an_unknown_gate_fails(layout_cell):
     gates = {"MN": (1.75, 2.25, 0.3, 1.0)}
     with pytest.raises(KeyError, match="MP"):
         base.fill_notches(primitives.Drawer(layout_cell), gates, "MN", "MP", (0.5, 1.1, 2.0, 1.26))
+
+
+# Another net's Metal1 stands at x 1.0 to 1.16, so a contact's Metal1 must end by 0.82 or start from 1.34.
+@pytest.mark.parametrize("net, x, metal, refused", [
+    ("ys", 1.42, "vertical", False), ("ys", 1.415, "vertical", True),
+    ("ys", 0.74, "vertical", False), ("ys", 0.745, "vertical", True),
+    ("ys", 1.47, "horizontal", False), ("ys", 1.465, "horizontal", True),
+    ("Y", 1.3, "vertical", False),
+])
+def test_poly_contact_keeps_m1_space_from_other_nets(layout_cell, net, x, metal, refused):
+    wiring = dynamic.Wiring("probe", primitives.Drawer(layout_cell), {"gates": {}, "contacts": {}})
+    wiring.box("Y", 1.0, 0.0, 1.16, 3.0)
+    if refused:
+        with pytest.raises(primitives.LayoutError, match=f"probe: the {net} poly contact at x={x:.3f}"):
+            wiring.poly_contact(net, x, 2.0, metal=metal)
+    else:
+        wiring.poly_contact(net, x, 2.0, metal=metal)
+
+
+@pytest.mark.parametrize("length, refused", [(0.34, False), (0.335, True)])
+def test_short_weak_keeper_is_refused(tmp_path, length, refused):
+    declaration = PCELLS["gu_dcvsl_xor2"]
+    sizes = build.sizes_from_schematic("gu_dcvsl_xor2", declaration.devices, declaration.fingers)
+    sizes.update(MWN2=(0.15, length), MWP2=(0.15, length))
+    if refused:
+        with pytest.raises(primitives.LayoutError, match="the yns poly contact"):
+            build.build_cell("gu_dcvsl_xor2", tmp_path, sizes=sizes)
+    else:
+        assert build.build_cell("gu_dcvsl_xor2", tmp_path, sizes=sizes).is_file()

@@ -132,9 +132,15 @@ class Wiring:
         half = RULES["Cnt_a"] / 2
         cap = half + RULES["M1_c1"]
         if metal == "horizontal":
-            self.obstacles.append((net, x - cap, y - half, x + cap, y + half))
+            box = (x - cap, y - half, x + cap, y + half)
         else:
-            self.obstacles.append((net, x - half, y - cap, x + half, y + cap))
+            box = (x - half, y - cap, x + half, y + cap)
+
+        # On a short gate column the contact's Metal1 can come within M1_b of the diffusion column beside it.
+        if not self.clear(net, box):
+            raise LayoutError(f"{self.cell}: the {net} poly contact at x={x:.3f} y={y:.3f} is too close to "
+                              f"another net's Metal1")
+        self.obstacles.append((net, *box))
 
     def via(self, net, x, y, metal1="vertical"):
         self.drawer.via1(x, y, metal1=metal1, metal2="horizontal")

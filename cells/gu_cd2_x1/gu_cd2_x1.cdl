@@ -10,6 +10,14 @@ MPB p3 B p2 VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
 MPBN qn B_N p3 VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
 MPO DONE qn VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
 MNO DONE qn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MPK qn DONE VDD VDD sg13_lv_pmos m=1 w=0.15u l=1.0u ng=1
-MNK qn DONE VSS VSS sg13_lv_nmos m=1 w=0.15u l=2.0u ng=1
+MPK qn DONE kp VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MNK qn DONE kn VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MPKA x1 A VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MPKAN kp A_N x1 VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MPKB x2 B VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MPKBN kp B_N x2 VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MNKA kn A VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MNKAN kn A_N VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MNKB kn B VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MNKBN kn B_N VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 .ENDS

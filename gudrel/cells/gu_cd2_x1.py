@@ -2,7 +2,7 @@ from gudrel import layers, template
 from gudrel.cells.base import CellPCell, rail_strap, sites_for
 from gudrel.cells.gu_ac2p_x1 import (CONTACT_CAP, HALF_WIRE, M1_SPACE, align_inputs, allow_for_odd_lengths,
                                      channel_levels, contact_gap, contact_x, diffusion_contact, gate_contact,
-                                     join_gates, output_pin_span, pin_limits, pin_span, sized, spacing, trial)
+                                     join_gates, output_pin_span, pin_limits, pin_span, sized, spacing, trial, widen)
 from gudrel.primitives import (CONTACTED_ACTIV, EDGE_ACTIV, GRID, N_BOTTOM, P_TOP, Column, LayoutError, Matrix,
                                Node, contact_row, frame, snap)
 from gudrel.rules import RULES
@@ -33,8 +33,9 @@ KP_TRACK = snap(P_TOP - CONTACTED_ACTIV / 2 + 0.01)
 X2_TRACK = snap(KP_TRACK - 2 * (RULES["V1_a"] / 2 + RULES["Vn_c"]) - RULES["Mn_b"] - 0.005)
 P_WIRE_HIGHEST = snap(X2_TRACK - VIA_SIDE - M1_SPACE - HALF_WIRE)
 
-A_INPUTS = (1, 9, 17, 19)
-BRIDGES = {1: 3, 9: 5, 17: 13, 19: 23}              # main input column to the keeper column on the same input
+# The B_N pin sits on its keeper column, which keeps it clear of the qn contacts beside the B pair.
+PIN_COLUMNS = (1, 9, 17, 23)
+BRIDGES = {1: 3, 9: 5, 17: 13, 23: 19}              # pin column to the other column on the same input
 QN_JOIN, KEEPER_COLUMN, QN_KEEPER, OUT_COLUMN = 20, 25, 26, 30
 
 
@@ -111,18 +112,23 @@ def columns(sizes):
 # PLACEMENT
 
 def fit(cols):
-    """Pads the columns so that the input pins clear each other, the qn join clears the last pin, and the output
-    column clears the output gate contact with room for its pin."""
+    """Pads the columns so that the input pins clear each other and the qn join between the last two, and the
+    output column clears the output gate contact with room for its pin."""
     allow_for_odd_lengths(cols)
-    last_pin = align_inputs(cols, A_INPUTS)
+    align_inputs(cols, PIN_COLUMNS)
     join, out = cols[QN_JOIN], cols[OUT_COLUMN]
     output = cols[OUT_COLUMN - 1].nmos.name
+    before, after = PIN_COLUMNS[-2], PIN_COLUMNS[-1]
     for _ in range(400):
         geometry = trial(cols)
         x_join = join_x(geometry)
-        short = max(last_pin[1] + spacing(last_pin) + HALF_WIRE - x_join, 0.0)
+        left, right = pin_span(cols[before].centre), pin_span(cols[after].centre)
+        short = max(left[1] + spacing(left) + HALF_WIRE - x_join, 0.0)
         if short > 1e-9:
             join.pad = snap(join.pad + short)
+            continue
+        if x_join + HALF_WIRE + spacing(right) > right[0] + 1e-9:
+            widen(cols[after - 1])
             continue
         gates = geometry["gates"]
         x_out = contact_x(geometry, "DONE", "n")
@@ -257,11 +263,11 @@ def draw(drawer, sizes):
     pins = pin_limits(NAME, dict(geometry, contacts=dict(contacts, wire=[("p", 0.0, p_wire - HALF_WIRE,
                                                                           p_wire + HALF_WIRE)])),
                       levels, metal_top=TOP_WIRE + HALF_WIRE)
-    for order, index in enumerate(A_INPUTS):
-        column, keeper = cols[index], cols[BRIDGES[index]]
-        join_gates(drawer, gates, keeper.nmos.name, keeper.pmos.name)
+    for order, index in enumerate(PIN_COLUMNS):
+        column, other = cols[index], cols[BRIDGES[index]]
+        join_gates(drawer, gates, other.nmos.name, other.pmos.name)
         x = gate_contact(drawer, gates, column.nmos.name, column.pmos.name, middle, "vertical")
-        bridge(drawer, gates, column.nmos.name, keeper.nmos.name, middle)
+        bridge(drawer, gates, column.nmos.name, other.nmos.name, middle)
         y0, y1 = pins[order % 2]
         x0, x1 = pin_span(x)
         drawer.pin(column.nmos.gate, x0, y0, x1, y1)

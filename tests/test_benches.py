@@ -649,8 +649,18 @@ def test_handshake_keeper_cut_reaches_its_node(cell):
     text = schematic_netlist(cell)
     plan = contention.PLANS[cell]
     cut = simulation.cut_feedback(text, cell, plan.held)
-    keepers = [line.split() for line in cut.splitlines() if line.upper().startswith(("XMPK", "XMNK", "MPK", "MNK"))]
-    assert len(keepers) == 2 and {words[2].upper() for words in keepers} == {"VDD", "VSS"}
+    before = {words[0]: words for words in map(str.split, text.splitlines()) if words and words[0][0] == "X"}
+    after = {words[0]: words for words in map(str.split, cut.splitlines()) if words and words[0][0] == "X"}
+    changed = {name: words[2].upper() for name, words in after.items() if words != before[name]}
+    assert changed == {"XMPK": "VDD", "XMNK": "VSS"}
+
+
+# The gated keeper of gu_cd2_x1 keeps its input devices in the twin, so only the DONE-gated pair is cut.
+def test_completion_twin_keeps_the_input_gated_keeper_devices():
+    cut = simulation.cut_feedback(schematic_netlist("gu_cd2_x1"), "gu_cd2_x1", contention.PLANS["gu_cd2_x1"].held)
+    gates = {words[0]: words[2] for words in map(str.split, cut.splitlines()) if words and words[0][0] == "X"}
+    assert {gates[f"XM{kind}K{pin}"] for kind in "NP" for pin in ("A", "AN", "B", "BN")} == {"A", "A_N", "B", "B_N"}
+    assert (gates["XMPKA"], gates["XMNKBN"]) == ("A", "B_N")
 
 
 # AGAINST A SECOND SIMULATION

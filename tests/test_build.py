@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gudrel import build, cdl, lef, pinaccess, primitives
-from gudrel.cells import PCELLS, gu_ac2p_x1
+from gudrel.cells import PCELLS, gu_ac2p_x1, gu_cd2_x1
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(PCELLS)
@@ -176,7 +176,8 @@ def test_size_outside_range_fails(tmp_path, capsys, monkeypatch, cell, device, f
     ("gu_dcvsl_xor2", "MN1", "0.75"), ("gu_dcvsl_xor2", "MPP1", "0.75"), ("gu_dcvsl_xor2", "MNX2", "0.75"),
     ("gu_dcvsl_xor2", "MNF", "0.96"), ("gu_tgedcvsl_xor2", "MNT1", "0.75"), ("gu_tgedcvsl_xor2", "MNF", "1.5"),
     ("gu_tgedcvsl_xor2", "MTN3", "0.5"), ("gu_tgedcvsl_xor2", "MIN2", "0.5"), ("gu_tgedcvsl_xor2", "MTP2", "0.65"),
-    ("gu_tgedcvsl_xor2", "MIP1", "0.6"),
+    ("gu_tgedcvsl_xor2", "MIP1", "0.6"), ("gu_cd2_x1", "MNK", "0.3"), ("gu_cd2_x1", "MPK", "0.3"),
+    ("gu_cd2_x1", "MNKB", "0.3"), ("gu_cd2_x1", "MPKAN", "0.3"),
 ])
 def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, cell, device, value):
     schematic_copy(tmp_path, monkeypatch, cell, set_size(device, "w", value))
@@ -192,6 +193,8 @@ def test_size_at_routing_limit_builds(tmp_path, capsys, monkeypatch, cell, devic
     ("gu_tgedcvsl_xor2", "MNF", "1.51"),
     ("gu_tgedcvsl_xor2", "MTN3", "0.505"), ("gu_tgedcvsl_xor2", "MIN2", "0.505"),
     ("gu_tgedcvsl_xor2", "MTP2", "0.655"), ("gu_tgedcvsl_xor2", "MIP1", "0.605"),
+    ("gu_cd2_x1", "MNK", "0.96"), ("gu_cd2_x1", "MNK", "0.305"), ("gu_cd2_x1", "MPK", "0.305"),
+    ("gu_cd2_x1", "MNKB", "0.305"), ("gu_cd2_x1", "MPKAN", "0.305"),
 ])
 def test_size_past_routing_limit_fails(tmp_path, capsys, monkeypatch, cell, device, value):
     schematic_copy(tmp_path, monkeypatch, cell, set_size(device, "w", value))
@@ -252,24 +255,29 @@ def test_template_tool_with_wrong_kit_root_fails(tmp_path, capsys, monkeypatch):
 
 HANDSHAKE = {
     "gu_ac2p_x1": ("MP1", "MN1", "MN2", "MPO", "MNO", "MPK", "MNK"),
-    "gu_cd2_x1": ("MNA", "MNAN", "MNB", "MNBN", "MPA", "MPAN", "MPB", "MPBN", "MPO", "MNO", "MPK", "MNK"),
+    "gu_cd2_x1": ("MNA", "MNAN", "MNB", "MNBN", "MPA", "MPAN", "MPB", "MPBN", "MPO", "MNO"),
 }
+# The keeper devices of gu_cd2_x1 keep their contacts within one contacted Activ height (0.3 um), so they take
+# their own narrow and wide ends.
+KEEPERS = {"gu_ac2p_x1": (), "gu_cd2_x1": gu_cd2_x1.KEEPER}
 # Ends of the size ranges that these cells are drawn for (NMOS 0.15 to 0.74 um wide, PMOS 0.15 to 1.0 um, keeper
 # L 0.13 to 2.0 um), with the keeper lengths as (MNK, MPK), and the cell width that each one gives, in sites.
 EXTREMES = {
-    "narrow": (0.15, 0.15, (0.13, 0.13), {"gu_ac2p_x1": 7, "gu_cd2_x1": 11}),
-    "narrow_long_keeper": (0.15, 0.15, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
-    "wide": (0.74, 1.0, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
-    "wide_short_keeper": (0.74, 1.0, (0.13, 0.13), {"gu_ac2p_x1": 6, "gu_cd2_x1": 11}),
-    "unequal_odd_keeper": (0.3, 0.5, (1.995, 0.135), {"gu_ac2p_x1": 10, "gu_cd2_x1": 14}),
-    "longer_pmos_keeper": (0.74, 1.0, (0.135, 0.5), {"gu_ac2p_x1": 7, "gu_cd2_x1": 11}),
+    "narrow": (0.15, 0.15, (0.13, 0.13), {"gu_ac2p_x1": 7, "gu_cd2_x1": 19}),
+    "narrow_long_keeper": (0.15, 0.15, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 23}),
+    "wide": (0.74, 1.0, (2.0, 2.0), {"gu_ac2p_x1": 10, "gu_cd2_x1": 22}),
+    "wide_short_keeper": (0.74, 1.0, (0.13, 0.13), {"gu_ac2p_x1": 6, "gu_cd2_x1": 18}),
+    "unequal_odd_keeper": (0.3, 0.5, (1.995, 0.135), {"gu_ac2p_x1": 10, "gu_cd2_x1": 22}),
+    "longer_pmos_keeper": (0.74, 1.0, (0.135, 0.5), {"gu_ac2p_x1": 7, "gu_cd2_x1": 19}),
 }
 
 
-def set_sizes(devices, nmos, pmos, keeper):
+def set_sizes(devices, nmos, pmos, keeper, keepers=()):
     def edit(text):
         for device in devices:
             text = set_size(device, "w", nmos if device.startswith("MN") else pmos)(text)
+        for device in keepers:
+            text = set_size(device, "w", 0.15 if min(nmos, pmos) <= 0.15 else gu_cd2_x1.KEEPER_LIMIT)(text)
         for device, length in zip(("MNK", "MPK"), keeper):
             text = set_size(device, "l", length)(text)
         return text
@@ -280,7 +288,8 @@ def set_sizes(devices, nmos, pmos, keeper):
 @pytest.mark.parametrize("cell", sorted(HANDSHAKE))
 def test_handshake_cell_extremes_keep_pin_access(tmp_path, monkeypatch, cell, extreme):
     nmos, pmos, keeper, sites = EXTREMES[extreme]
-    copy = schematic_copy(tmp_path, monkeypatch, cell, set_sizes(HANDSHAKE[cell], nmos, pmos, keeper))
+    copy = schematic_copy(tmp_path, monkeypatch, cell,
+                          set_sizes(HANDSHAKE[cell], nmos, pmos, keeper, KEEPERS[cell]))
     gds = build.build_cell(cell, tmp_path / "gds")
     layout = read_gds(gds)
     boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*BOUNDARY))).bbox()
@@ -305,7 +314,7 @@ def test_handshake_size_at_channel_limit_builds(tmp_path, capsys, monkeypatch, c
 
 @pytest.mark.parametrize("cell, device, value", [
     ("gu_ac2p_x1", "MNO", "0.875"), ("gu_ac2p_x1", "MP1", "1.135"), ("gu_cd2_x1", "MNB", "0.875"),
-    ("gu_cd2_x1", "MPO", "1.135"), ("gu_cd2_x1", "MNK", "0.96"),
+    ("gu_cd2_x1", "MPO", "1.135"),
 ])
 def test_handshake_size_past_channel_limit_fails(tmp_path, capsys, monkeypatch, cell, device, value):
     widest = set_sizes(HANDSHAKE[cell], 0.74, 1.0, (1.0, 1.0))
@@ -440,3 +449,15 @@ def test_gate_contact_fills_a_gap_beside_a_longer_gate(layout_cell, longer, end,
     poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).merged()
     y0, y1 = (2170, round(end * 1000)) if longer == "MP" else (round(end * 1000), 1870)
     assert (db.Region(db.Box(1870, y0, 2130, y1)) - poly).is_empty() == filled
+
+
+# The keeper series nodes of gu_cd2_x1 run on Metal2, which goes to OBS, so it keeps a Metal2 space plus the
+# overhang of a router's Via1 pad (0.04 um past a 0.21 um pin) from every input and output pin.
+def test_completion_metal2_keeps_off_the_pins(tmp_path):
+    layout = read_gds(build.build_cell("gu_cd2_x1", tmp_path / "gds"))
+    top = layout.top_cell()
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0)))
+    pins = db.Region(top.begin_shapes_rec(layout.layer(8, 2)))
+    signals = db.Region([box for box in pins.each() if 500 < box.bbox().center().y < 3280])
+    assert not metal2.is_empty() and signals.count() >= 5
+    assert (metal2 & signals.sized(round((0.21 + 0.04) * 1000))).is_empty()

@@ -47,8 +47,9 @@ def check_keepers(sizes):
 
 
 def p_wire_level(sizes):
+    """The PMOS wire stops short of the Activ edge by as much as a contact strip does."""
     widest = max(CONTACTED_ACTIV, *(sizes[name][0] for name in DEVICES if name.startswith("MP")))
-    return min(snap(P_TOP - widest + HALF_WIRE), P_WIRE_HIGHEST)
+    return min(snap(P_TOP - widest + RULES["Cnt_c"] - RULES["M1_c1"] + HALF_WIRE), P_WIRE_HIGHEST)
 
 
 def p_high_contact(sizes):

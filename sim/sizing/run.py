@@ -518,8 +518,8 @@ def measure_tg_hold(waves, vdd, tstop):
 
 
 AC2P_HOLD_NODES = [("q1", 1), ("xq1.qn", 0), ("q0", 0), ("xq0.qn", 1)]
-CD2_HOLD_NODES = [(f"d{level}{pair}", level) for level in (1, 0) for pair in "ab"] + [
-    (f"xd{level}{pair}.qn", 1 - level) for level in (1, 0) for pair in "ab"]
+CD2_HOLD_NODES = [(f"d{level}{case}", level) for level in (1, 0) for case in "abcd"] + [
+    (f"xd{level}{case}.qn", 1 - level) for level in (1, 0) for case in "abcd"]
 
 
 def twins(full, bare):

@@ -478,7 +478,7 @@ def test_earlier_cells_keep_their_length_limit(tmp_path, monkeypatch):
         run.read_cdl("gu_c2_x1")
 
 
-@pytest.mark.parametrize("cell, count", [("gu_tgedcvsl_xor2", 29), ("gu_ac2p_x1", 7), ("gu_cd2_x1", 12)])
+@pytest.mark.parametrize("cell, count", [("gu_tgedcvsl_xor2", 29), ("gu_ac2p_x1", 7), ("gu_cd2_x1", 20)])
 def test_later_cell_cdls_meet_the_rules(cell, count):
     assert len(run.read_cdl(cell)[1]) == count
 
@@ -513,6 +513,8 @@ def test_bare_variant_of_the_later_cells():
     for cell in ("gu_ac2p_x1", "gu_cd2_x1"):
         netlist = run.spice_netlist(cell, "bare")
         assert "XPK open " in netlist and "XNK open " in netlist
+    netlist = run.spice_netlist("gu_cd2_x1", "bare")
+    assert "XPKAN kp A_N x1 VDD" in netlist and "XNKB kn B VSS VSS" in netlist
 
 
 # SETTLING AND AVERAGES

@@ -94,7 +94,7 @@ Q rises when A and P are both high and falls when A is low. P is in the NMOS sta
 
 ## gu_cd2_x1
 
-DONE rises when both pairs are valid and falls when both are at spacer. The pull-down is the OR of each pair in series, and the pull-up is a stack of all four input PMOS, with MPA at VDD and MPBN at qn.
+DONE rises when both pairs are valid and falls when both are at spacer. The pull-down is the OR of each pair in series, and the pull-up is a stack of all four input PMOS, with MPA at VDD and MPBN at qn. The keeper is switched off by the inputs that overturn it. MNK (gate DONE) goes from qn to a footer node kn, which four NMOS on A, A_N, B and B_N join to VSS, so the pull-down keeper lets go as soon as every rail is low. MPK (gate DONE) goes from qn to kp, which two PMOS pairs join to VDD, A in series with A_N and B in series with B_N, so the pull-up keeper lets go once both bits are valid. MNK and MPK stay next to qn, because the contention twin ties off the devices that DONE drives and needs each of them to reach qn.
 
 | Device | Role | W (um) | L (um) |
 |---|---|---|---|
@@ -103,14 +103,22 @@ DONE rises when both pairs are valid and falls when both are at spacer. The pull
 | MPA, MPAN, MPB, MPBN | PMOS stack | 1.00 | 0.13 |
 | MPO | output inverter PMOS | 1.00 | 0.13 |
 | MNO | output inverter NMOS | 0.74 | 0.13 |
-| MPK | keeper PMOS | 0.15 | 1.00 |
-| MNK | keeper NMOS | 0.15 | 2.00 |
+| MPK | keeper PMOS, qn to kp | 0.15 | 0.13 |
+| MNK | keeper NMOS, qn to kn | 0.15 | 0.13 |
+| MNKA, MNKAN, MNKB, MNKBN | keeper footers, kn to VSS | 0.15 | 0.13 |
+| MPKA, MPKAN | keeper pair of the A bit, VDD to x1 to kp | 0.15 | 0.13 |
+| MPKB, MPKBN | keeper pair of the B bit, VDD to x2 to kp | 0.15 | 0.13 |
 
-- DONE falls through the four-high PMOS stack against MNK. The stack is at its limit and MNK is the weakest device the layout allows. Against MNK at L 1.0 um, the fall push-out at fs 1.08 V -40 C and light load fell from 97.8% to 61.5%. L 1.3 and 1.6 um gave 74.9% and 65.9%. The edge still misses its 30% bound (see Open points).
-- MPK keeps L 1.0 um. At L 2.0 um the rise push-out at typ and light load grew from 19.0% to 23.9%.
+Every hold state keeps a keeper path. With one bit valid and the other at spacer, DONE high is held through the footer on the rail that stays high, and DONE low through the PMOS pair of the bit at spacer.
+
+- With the plain weak keeper (MPK W 0.15 um L 1.0 um, MNK W 0.15 um L 2.0 um from qn to the rails), the four-high stack lost to MNK on the DONE fall: 61.5% push-out at fs 1.08 V -40 C and light load, over 30% in 20 of the 22 evaluate runs. Neither a stack of 2.0 um (37.1%) nor any MNK length met 30%.
+- The keeper devices need no long L once the inputs switch them off. With MNK at L 0.13 um and MPK at L 1.0 um, the gated keeper gave at most 16.5% on the rise (sf 1.08 V -40 C, light) and 15.5% on the fall (slow 1.08 V 125 C, light) in a scratch run of the cd2 plan. MPK at L 0.13 um took the rise to at most 16.1%, and the contention bench on the schematic (`signoff sim signoff/gudrel.toml contention_cd2 --schematic`) from 18.1% to 13.2% on the rise at fs 1.08 V -40 C, so both keepers stay at the smallest size.
+- A keeper that reuses the main stack, with MNK from qn to n1 and MPK from qn to p2 for the A bit and its own footer and PMOS pair for the B bit only, saves four devices but failed in every evaluate run, with up to 58.0% on the fall and 48.7% on the rise (64.8% and 53.6% with MPK at L 0.13 um). Each edge then has to charge or discharge n1 or p2 through the keeper, and the keeper-less twin does not.
+- The keeper footers and pairs are of minimum width. Their width only sets how fast they let go, and wider ones would load the input rails.
 - The NMOS stack stays at 0.6 um. At 0.74 um the rise at typ and light load was 12 ps faster but the fall, the slower edge, was 8 ps slower.
-- A weaker MPO (0.7 or 0.5 um) lowers the switching point of the output, but it raised the fall push-out at fs 1.08 V -40 C and light load to 65.7% and 69.4%.
-- With the stack at 2.0 um, twice the layout limit, the same push-out was still 37.1%, so no stack width within reach meets 30%.
+- A weaker MPO (0.7 or 0.5 um) lowers the switching point of the output, but with the plain keeper it raised the fall push-out at fs 1.08 V -40 C and light load to 65.7% and 69.4%, so MPO stays at 1.0 um.
+
+The cell has 20 devices with 9.64 um of total gate width (5.75 um PMOS, 3.89 um NMOS). The layout is 18 sites wide (32.66 um2), against 14 sites (25.40 um2) with the plain keeper. The keeper columns sit beside the main columns on the same input, joined by a poly bridge in the channel, and the B pair and its keeper columns need a break in both rows. kn, kp and x2 run on Metal2 along the rows, clear of the pin band.
 
 ## Testbenches
 
@@ -129,7 +137,7 @@ $PYTHON_EXE sim/sizing/run.py tg ac2p cd2 --jobs 2
 build/venv/bin/python -m pytest sim/sizing
 ```
 
-The first set is 324 runs and took 553 s wall time on six workers. The second is 175 runs (tg 73, ac2p 51, cd2 51) and took 1136 s on two workers. It ends with 20 failed runs, all of them gu_cd2_x1 evaluate runs that miss the push-out bound (see Open points), and no errors. `$PYTHON_EXE` has no pytest on this machine, so the tests run from the venv, as `make test` does.
+The first set is 324 runs and took 553 s wall time on six workers. The second is 175 runs (tg 73, ac2p 51, cd2 51) and took 1136 s on two workers. It ended with 20 failed runs, all of them gu_cd2_x1 evaluate runs with the plain keeper that missed the push-out bound, and no errors. With the gated keeper, `$PYTHON_EXE sim/sizing/run.py cd2 --jobs 3` is 51 runs in 142 s, none failed and no errors. `$PYTHON_EXE` has no pytest on this machine, so the tests run from the venv, as `make test` does.
 
 The layout limits that the runner checks differ by cell. gu_dcvsl_xor2 and gu_c2_x1 keep W 0.15 to 0.74 um (NMOS) and 0.15 to 1.0 um (PMOS) with L 0.13 to 1.0 um. gu_ac2p_x1 and gu_cd2_x1 have the same widths, L 0.13 um, and L up to 2.0 um for the keeper. gu_tgedcvsl_xor2 has W 0.15 to 0.75 um in its rail core and tree, MNF up to 1.5 um on a 10 nm grid so that it halves onto two fingers, W up to 0.5 um (NMOS) and 0.6 um (PMOS) in the transmission gates and local inverters, L 0.13 um, and L up to 2.0 um for the staticizer weak devices.
 
@@ -210,7 +218,7 @@ These decks drive the cell through input orders in steps of 1 ns, with every inp
 
 In gu_cd2_x1 the last rail to fall is in turn each device of the PMOS stack. Push-out is taken over a keeper-less twin, edge by edge, with a bound of 30% on both edges. The twin only gives reference delays, so its levels are not judged. Its qn floats whenever neither stack conducts, and charge from the stack nodes can move it there. An edge whose twin does not start with qn within 10% of VDD of its rail gets no reference, and its push-out is not judged. In gu_cd2_x1 this happens on both edges of the order b_n then a. Before the rise, B_N rising first joins the floating qn to the discharged node between the NMOS pairs. Before the fall, B_N falling first joins it to three charged stack nodes.
 
-The hold decks keep the output on the keeper alone for 100 us at 125 C with the light load and judge it from 3 ns. gu_ac2p_x1 holds Q high after P falls and Q low after A rises alone. gu_cd2_x1 holds DONE high after the A pair or the B pair returns to spacer, and DONE low after only the A pair or only the B pair becomes valid.
+The hold decks keep the output on the keeper alone for 100 us at 125 C with the light load and judge it from 3 ns. gu_ac2p_x1 holds Q high after P falls and Q low after A rises alone. gu_cd2_x1 holds DONE high after one pair returns to spacer, once for each rail left high (B, A_N, A and B_N in d1a to d1d), so that each keeper footer holds qn alone. It holds DONE low after one rail alone becomes valid (A, B_N, A_N and B in d0a to d0d), so that each PMOS pair holds qn twice.
 
 ## Results
 
@@ -412,30 +420,30 @@ Every run passed. Q was within 0.1% of VDD of its new rail 0.9 ns after every ed
 
 | Corner | Load | Rise (ps) | Fall (ps) | Push-out rise (%) | Push-out fall (%) | Lowest held high (% VDD) | Highest held low (% VDD) |
 |---|---|---|---|---|---|---|---|
-| typ 1.20 V 25 C | light | 117 | 236 | 19.0 | 42.5 | 99.1 | 0.6 |
-| typ 1.20 V 25 C | fo4 | 154 | 278 | 15.0 | 36.3 | 99.4 | 0.5 |
-| slow 1.08 V 125 C | light | 180 | 355 | 18.8 | 39.2 | 98.7 | 0.9 |
-| slow 1.08 V 125 C | fo4 | 237 | 422 | 14.8 | 33.1 | 99.2 | 0.6 |
-| fast 1.32 V -40 C | light | 85 | 156 | 19.8 | 42.0 | 99.3 | 0.5 |
-| fast 1.32 V -40 C | fo4 | 109 | 184 | 15.9 | 35.5 | 99.6 | 0.4 |
-| sf 1.08 V -40 C | light | 152 | 280 | 18.3 | 42.4 | 98.9 | 0.7 |
-| sf 1.08 V -40 C | fo4 | 191 | 334 | 15.1 | 36.7 | 99.3 | 0.5 |
-| sf 1.08 V 125 C | light | 156 | 259 | 19.8 | 33.8 | 98.9 | 0.8 |
-| sf 1.08 V 125 C | fo4 | 197 | 313 | 16.1 | 28.0 | 99.4 | 0.6 |
-| sf 1.32 V -40 C | light | 98 | 178 | 18.3 | 38.5 | 99.3 | 0.5 |
-| sf 1.32 V -40 C | fo4 | 124 | 213 | 14.9 | 32.3 | 99.5 | 0.4 |
-| sf 1.32 V 125 C | light | 110 | 184 | 20.3 | 33.5 | 99.2 | 0.7 |
-| sf 1.32 V 125 C | fo4 | 140 | 222 | 16.2 | 26.9 | 99.4 | 0.4 |
-| fs 1.08 V -40 C | light | 143 | 352 | 19.2 | 61.5 | 98.8 | 0.7 |
-| fs 1.08 V -40 C | fo4 | 191 | 407 | 14.8 | 55.2 | 99.2 | 0.5 |
-| fs 1.08 V 125 C | light | 150 | 305 | 20.7 | 43.5 | 98.8 | 0.8 |
-| fs 1.08 V 125 C | fo4 | 200 | 358 | 15.9 | 36.9 | 99.3 | 0.5 |
-| fs 1.32 V -40 C | light | 95 | 207 | 19.3 | 49.9 | 99.2 | 0.5 |
-| fs 1.32 V -40 C | fo4 | 127 | 241 | 15.0 | 43.1 | 99.5 | 0.4 |
-| fs 1.32 V 125 C | light | 109 | 210 | 20.7 | 41.2 | 98.8 | 0.6 |
-| fs 1.32 V 125 C | fo4 | 145 | 246 | 16.0 | 33.7 | 99.0 | 0.4 |
+| typ 1.20 V 25 C | light | 104 | 183 | 13.6 | 14.3 | 99.5 | 0.5 |
+| typ 1.20 V 25 C | fo4 | 141 | 226 | 10.3 | 11.8 | 99.7 | 0.3 |
+| slow 1.08 V 125 C | light | 161 | 280 | 14.9 | 15.5 | 99.2 | 0.7 |
+| slow 1.08 V 125 C | fo4 | 218 | 349 | 11.2 | 12.6 | 99.6 | 0.4 |
+| fast 1.32 V -40 C | light | 75 | 120 | 13.1 | 13.0 | 99.6 | 0.4 |
+| fast 1.32 V -40 C | fo4 | 99 | 148 | 10.2 | 10.8 | 99.7 | 0.3 |
+| sf 1.08 V -40 C | light | 139 | 212 | 13.0 | 13.4 | 99.4 | 0.6 |
+| sf 1.08 V -40 C | fo4 | 178 | 265 | 10.3 | 10.9 | 99.7 | 0.4 |
+| sf 1.08 V 125 C | light | 139 | 208 | 16.1 | 13.3 | 99.4 | 0.7 |
+| sf 1.08 V 125 C | fo4 | 182 | 264 | 12.6 | 10.7 | 99.7 | 0.4 |
+| sf 1.32 V -40 C | light | 88 | 139 | 13.4 | 13.0 | 99.6 | 0.4 |
+| sf 1.32 V -40 C | fo4 | 115 | 175 | 10.5 | 10.7 | 99.7 | 0.3 |
+| sf 1.32 V 125 C | light | 97 | 149 | 16.1 | 13.0 | 99.5 | 0.5 |
+| sf 1.32 V 125 C | fo4 | 129 | 189 | 12.5 | 10.5 | 99.7 | 0.3 |
+| fs 1.08 V -40 C | light | 125 | 245 | 12.0 | 15.3 | 99.4 | 0.6 |
+| fs 1.08 V -40 C | fo4 | 172 | 296 | 8.9 | 12.9 | 99.6 | 0.4 |
+| fs 1.08 V 125 C | light | 129 | 236 | 14.1 | 15.2 | 99.3 | 0.7 |
+| fs 1.08 V 125 C | fo4 | 180 | 290 | 10.4 | 12.8 | 99.6 | 0.4 |
+| fs 1.32 V -40 C | light | 83 | 154 | 12.3 | 14.7 | 99.6 | 0.4 |
+| fs 1.32 V -40 C | fo4 | 115 | 188 | 9.2 | 12.4 | 99.8 | 0.3 |
+| fs 1.32 V 125 C | light | 93 | 166 | 14.3 | 14.7 | 99.4 | 0.5 |
+| fs 1.32 V 125 C | fo4 | 130 | 204 | 10.4 | 12.2 | 99.7 | 0.3 |
 
-The rise and both levels pass everywhere, and DONE was within 0.1% of VDD of its new rail 0.9 ns after every edge. The fall push-out is over 30% in 20 of the 22 runs and is the cell's miss. Its worst is 61.5% (fs 1.08 V -40 C, light, order a_n and b_n, where MPAN and MPBN turn on last). The push-out of the order b_n then a is not judged in any run, as described under the decks. In the full cell the charge that B_N shares onto qn in that order moves DONE by at most 1.3% of VDD (slow 1.08 V 125 C, light), so the keeper holds qn there.
+Every run passed, and DONE was within 0.1% of VDD of its new rail 0.9 ns after every edge. The worst push-out is 16.1% on the rise (sf 1.32 V 125 C, light, order b then a_n) and 15.5% on the fall (slow 1.08 V 125 C, light, order a_n and b_n). The push-out of the order b_n then a is not judged in any run, as described under the decks.
 
 ### Stall and retention of the later cells
 
@@ -455,15 +463,15 @@ The rise and both levels pass everywhere, and DONE was within 0.1% of VDD of its
 | ac2p_hold | sf 1.32 V 125 C | xq1.qn 0.041 | xq0.qn 99.99 |
 | ac2p_hold | fs 1.08 V 125 C | xq1.qn 0.046 | xq0.qn 99.91 |
 | ac2p_hold | fs 1.32 V 125 C | xq1.qn 0.017 | xq0.qn 99.94 |
-| cd2_hold | typ 1.20 V 125 C | xd1b.qn 4.112 | xd0b.qn 99.60 |
-| cd2_hold | slow 1.08 V 125 C | xd1b.qn 6.354 | xd0b.qn 99.44 |
-| cd2_hold | fast 1.32 V 125 C | xd1b.qn 2.925 | xd0b.qn 99.64 |
-| cd2_hold | sf 1.08 V 125 C | xd1b.qn 5.607 | xd0b.qn 99.54 |
-| cd2_hold | sf 1.32 V 125 C | xd1b.qn 3.729 | xd0b.qn 99.72 |
-| cd2_hold | fs 1.08 V 125 C | xd1b.qn 4.664 | xd0b.qn 99.39 |
-| cd2_hold | fs 1.32 V 125 C | xd1b.qn 3.370 | xd0b.qn 99.64 |
+| cd2_hold | typ 1.20 V 125 C | xd1c.qn 0.203 | xd0d.qn 99.91 |
+| cd2_hold | slow 1.08 V 125 C | xd1c.qn 0.385 | xd0d.qn 99.86 |
+| cd2_hold | fast 1.32 V 125 C | xd1c.qn 0.126 | xd0d.qn 99.93 |
+| cd2_hold | sf 1.08 V 125 C | xd1c.qn 0.342 | xd0d.qn 99.90 |
+| cd2_hold | sf 1.32 V 125 C | xd1b.qn 0.129 | xd0d.qn 99.94 |
+| cd2_hold | fs 1.08 V 125 C | xd1c.qn 0.302 | xd0d.qn 99.87 |
+| cd2_hold | fs 1.32 V 125 C | xd1b.qn 0.124 | xd0d.qn 99.92 |
 
-Every run passed. For gu_tgedcvsl_xor2 the worst low node is b00y, the low rail of the instance with the B pair first. For gu_cd2_x1 the worst low node is qn of the instance whose B pair returned to spacer (xd1b.qn). It holds 2.9 to 6.4% of VDD, because MNK at L 2.0 um sinks the leakage of the off MPAN through the stack. With MNK at L 1.0 um it held 0.62% at typ in an exploratory run. The nodes of gu_ac2p_x1 stay within 0.14% of VDD of their rails.
+Every run passed. For gu_tgedcvsl_xor2 the worst low node is b00y, the low rail of the instance with the B pair first. For gu_cd2_x1 the worst low node is qn held by the footer on A (xd1c.qn) or on A_N (xd1b.qn), at most 0.385% of VDD (slow 1.08 V 125 C). With the plain keeper, MNK at L 2.0 um held it at 2.9 to 6.4%. The nodes of gu_ac2p_x1 stay within 0.14% of VDD of their rails.
 
 The stall current is the mean supply current of each instance with its four input inverters. Each figure is the largest over the eight instances, and the instance is named.
 
@@ -517,15 +525,15 @@ Each check is taken on one cycle or input order, while the tables above give the
 | ac2p level after the rise | Q 0.9 ns after P rises | typ 1.20 V 25 C, light | 100.000% | 100.000% |
 | ac2p held low | maximum of Q while P falls, same order | typ 1.20 V 25 C, light | 0.1515% | 0.1515% |
 | ac2p push-out | rise and fall delays of both twins, same order | typ 1.20 V 25 C, light | 9.89%, 18.16% | 9.89%, 18.16% |
-| cd2 rise | B rise to DONE rise, order a_n then b | typ 1.20 V 25 C, light | 116.30 ps | 116.30 ps |
-| cd2 fall | B fall to DONE fall, same order | typ 1.20 V 25 C, light | 236.01 ps | 236.01 ps |
-| cd2 level after the rise | DONE 0.9 ns after B rises | typ 1.20 V 25 C, light | 99.9998% | 99.9997% |
-| cd2 held high | minimum of DONE while A_N falls, same order | typ 1.20 V 25 C, light | 99.5561% | 99.5562% |
-| cd2 push-out | rise and fall delays of both twins, same order | typ 1.20 V 25 C, light | 10.26%, 31.71% | 10.26%, 31.71% |
+| cd2 rise | B rise to DONE rise, order a_n then b | typ 1.20 V 25 C, light | 100.22 ps | 100.22 ps |
+| cd2 fall | B fall to DONE fall, same order | typ 1.20 V 25 C, light | 181.37 ps | 181.37 ps |
+| cd2 level after the rise | DONE 0.9 ns after B rises | typ 1.20 V 25 C, light | 99.99995% | 99.99992% |
+| cd2 held high | minimum of DONE while A_N falls, same order | typ 1.20 V 25 C, light | 99.8148% | 99.8148% |
+| cd2 push-out | rise and fall delays of both twins, same order | typ 1.20 V 25 C, light | 2.47%, 8.10% | 2.47%, 8.10% |
 | TG retention | every node from 5 ns, named low or high in the deck | typ 1.20 V 125 C | b00y 0.1473%, b00yn 99.948% | b00y 0.1473%, b00yn 99.948% |
 | Stall current | mean supply current of a00, one pair and both pairs at spacer | typ 1.20 V 125 C | 18.62 nA, 19.04 nA | 18.62 nA, 19.04 nA |
 | ac2p retention | every node from 3 ns | typ 1.20 V 125 C | xq1.qn 0.0401%, xq0.qn 99.971% | xq1.qn 0.0401%, xq0.qn 99.971% |
-| cd2 retention | every node from 3 ns | typ 1.20 V 125 C | xd1b.qn 4.1121%, xd0b.qn 99.604% | xd1b.qn 4.1121%, xd0b.qn 99.604% |
+| cd2 retention | every node from 3 ns | typ 1.20 V 125 C | xd1c.qn 0.2031%, xd0d.qn 99.911% | xd1c.qn 0.2031%, xd0d.qn 99.912% |
 
 The hold decks give the level that each node must hold in the name of its `meas`, so a swapped rail in the runner finds no matching measurement. The `meas` minimum and maximum only look at samples inside the window, while the runner interpolates the window ends. Because the step at the start of a hold window can be 0.5 ns, the hold decks also take each node's value at the start. Without it, the C-element's worst low at typ read 0.153% against the runner's 0.214%.
 
@@ -539,8 +547,7 @@ The later decks are checked in the same way. Current has a tolerance of 2% (at l
 - The falling DCVSL rail has a slow tail. It reaches 10% of VDD about 2.2 times later than 50%, because the four-high stack is resistive near the end of the swing. A next stage reads the rail through a kit inverter, so the 50% figure is the one that matters for it.
 - The delay and contention runs cover 50 ps input ramps only. Leakage, supply steps and the fast corner at 125 C for delay were not run. The fast corner at 125 C appears only in the retention rows.
 - Mismatch is the kit's local mismatch on top of the corner models, with 20 or 10 fixed seeds. It is not a full statistical run.
-- gu_cd2_x1 misses the 30% push-out bound on the DONE fall, with up to 61.5% (fs 1.08 V -40 C, light) and over 30% in 20 of its 22 runs. The stack is at its width limit and MNK at its length limit, and a stack of 2.0 um (two fingers) still gave 37.1% in an exploratory run. Meeting the bound needs another arrangement, such as a keeper that the inputs turn off, or the per-pair ORs in front of a two-input C-element. This is a topology change, and we did not make it.
-- A keeper NMOS that the inputs switch off meets the bound on both C-elements. MNK (W 0.15 um, L 0.13 um) goes from qn to a footer node, and minimum NMOS on every input (A and B in gu_c2_x1, A, A_N, B and B_N in gu_cd2_x1) join that node to VSS in parallel. With every input low the pull-up stack then meets no keeper, and with any input still high qn is held low as before. A scratch run of `sim/sizing/run.py c2 cd2 hold` with this change in both CDLs (109 runs, none failed, not committed) gave a worst fall push-out of 15.5% for gu_c2_x1 and 15.6% for gu_cd2_x1, and held every qn within 0.6% of VDD of its rail for 100 us at 125 C. A long MNK is worse here (30.3% and 53.6% at L 1.0 and 2.0 um), because of its gate coupling. The layout is not drawn: the gate matrix leaves no GatPoly or Metal1 path from the footers to MNK in either cell.
+- A keeper NMOS that the inputs switch off also meets the bound on gu_c2_x1, as it does in the drawn gu_cd2_x1. MNK (W 0.15 um, L 0.13 um) goes from qn to a footer node, and minimum NMOS on every input (A and B in gu_c2_x1) join that node to VSS in parallel. With every input low the pull-up stack then meets no keeper, and with any input still high qn is held low as before. A scratch run of `sim/sizing/run.py c2 cd2 hold` with this change in both CDLs (109 runs, none failed, not committed) gave a worst fall push-out of 15.5% for gu_c2_x1 and 15.6% for gu_cd2_x1, and held every qn within 0.6% of VDD of its rail for 100 us at 125 C. A long MNK is worse here (30.3% and 53.6% at L 1.0 and 2.0 um), because of its gate coupling. The gu_c2_x1 layout with it is not drawn.
 - The push-out of the gu_cd2_x1 order b_n then a is not judged, because its keeper-less twin has no settled qn to start from. The full cell's levels in that order are judged.
 - The spread of the gu_tgedcvsl_xor2 evaluate delay is 10.3% at typ and light load, and 6.6% at fo4. The matched-delay study asks for under 10% at typ, over three functions, on the extracted netlists.
 - f and fn float whenever A is at spacer, and the tree's gate capacitance moves them. We read the waveform files of the final tg_eval runs with a scratch script, so these figures have no second measurement. The floating node reached 1.74 V at fs 1.32 V -40 C (0.42 V above VDD) after PRE fell, and the lowest was -0.09 V. After PRE rises, the high one of f and fn fell to 85.5% of VDD at fs 1.32 V 125 C. The kit's gate-voltage limits were not checked against the 1.74 V.

@@ -4,7 +4,7 @@ from gudrel.cells.gu_ac2p_x1 import (CONTACT_CAP, HALF_WIRE, M1_SPACE, align_inp
                                      channel_levels, contact_gap, contact_x, diffusion_contact, gate_contact,
                                      join_gates, output_pin_span, pin_limits, pin_span, sized, spacing, trial, widen)
 from gudrel.primitives import (CONTACTED_ACTIV, EDGE_ACTIV, GRID, N_BOTTOM, P_TOP, Column, LayoutError, Matrix,
-                               Node, contact_row, frame, snap)
+                               Node, frame, snap)
 from gudrel.rules import RULES
 
 NAME = "gu_cd2_x1"
@@ -13,7 +13,7 @@ KEEPER = ("MPK", "MNK", "MPKA", "MPKAN", "MPKB", "MPKBN", "MNKA", "MNKAN", "MNKB
 DEVICES = MAIN + KEEPER
 
 # The keeper devices keep their contacts inside one contacted Activ height at the rail side of their row, so
-# the wires of the row pass beside them.
+# the wires of the row pass between them and the channel.
 KEEPER_LIMIT = CONTACTED_ACTIV
 
 # NMOS ROW WIRING
@@ -28,6 +28,8 @@ HIGH_CONTACT = (HIGH_CONTACT_BOTTOM, snap(HIGH_CONTACT_BOTTOM + CONTACTED_ACTIV)
 # METAL2 TRACKS
 # kn under the NMOS top wire, kp and x2 over the PMOS wire, all three keeper series nodes and so OBS in the LEF
 VIA_SIDE = RULES["V1_a"] / 2 + RULES["V1_c"]        # Via1 Metal1 pad, half height when laid horizontally
+# kp sits 0.01 um above the middle of the keeper contacts, so that x2 below it keeps Mn_b and the x2 pads still
+# keep M1_b from a PMOS wire at the edge of a 1.0 um PMOS.
 KN_TRACK = snap((LOW_CONTACT[0] + LOW_CONTACT[1]) / 2)
 KP_TRACK = snap(P_TOP - CONTACTED_ACTIV / 2 + 0.01)
 X2_TRACK = snap(KP_TRACK - 2 * (RULES["V1_a"] / 2 + RULES["Vn_c"]) - RULES["Mn_b"] - 0.005)
@@ -36,7 +38,7 @@ P_WIRE_HIGHEST = snap(X2_TRACK - VIA_SIDE - M1_SPACE - HALF_WIRE)
 # The B_N pin sits on its keeper column, which keeps it clear of the qn contacts beside the B pair.
 PIN_COLUMNS = (1, 9, 17, 23)
 BRIDGES = {1: 3, 9: 5, 17: 13, 23: 19}              # pin column to the other column on the same input
-QN_JOIN, KEEPER_COLUMN, QN_KEEPER, OUT_COLUMN = 20, 25, 26, 30
+QN_JOIN, KEEPER_COLUMN, OUT_COLUMN = 20, 25, 30
 
 
 def check_keepers(sizes):

@@ -174,10 +174,11 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        always wins (9.1%, 10.4% with mismatch, fs 1.08 V -40 C) and the C-element stacks overwrite the
        keeper at every point (fall push-out up to 42.3%, 44.5% with mismatch, fs 1.08 V -40 C). On the
        extracted netlists the contention rows hold for gu_dcvsl_xor2, gu_tgedcvsl_xor2 and gu_ac2p_x1, and
-       miss for the C-element falls of gu_c2_x1 (38.8%) and gu_cd2_x1 (58.5%) and the gu_cd2_x1 rise (30.4%),
-       listed as ``gudrel:spec:contention_c2_fall``, ``gudrel:spec:contention_cd2_fall`` and
-       ``gudrel:spec:contention_cd2_rise``. A keeper NMOS that the inputs switch off gave 12.7% and 15.4% on
-       the schematics, and has no layout yet. Still open: ``sow:spec:contention`` (ff and mismatch),
+       miss for the C-element fall of gu_c2_x1 (38.8%), listed as ``gudrel:spec:contention_c2_fall``. A keeper
+       NMOS that the inputs switch off gave 12.7% on its schematic, and has no layout yet. gu_cd2_x1 missed its
+       fall (58.5%) and rise (30.4%) with a plain keeper. Its keeper is now switched off by the inputs on both
+       sides, and it holds every contention row at every point of the five corners (worst 21.2% on the rise
+       and 21.6% on the fall). Still open: ``sow:spec:contention`` (ff and mismatch),
        ``sow:spec:edcvsl_race``, ``sow:spec:charge_sharing``.
    * - S2
      - DONE_i+1 can be read as the detector on stage i+1's inputs, which are stage i's own outputs. Stage 4

@@ -73,6 +73,10 @@ CELL_RULES = {
 }
 CELL_RULES["gu_cd2_x1"] = CELL_RULES["gu_ac2p_x1"]
 
+# Feedback devices that the bare variant disconnects, where they are not MW[PN]n, MPK and MNK. The keeper of
+# gu_c2_x1 has two paths on each side, and each path's pair shares its open drain.
+FEEDBACK = {"gu_c2_x1": r"M[PN]K(\d)"}
+
 # Scratch schematics given on the command line, in place of a cell's own CDL
 CDL_OVERRIDES = {}
 
@@ -146,10 +150,10 @@ def spice_netlist(cell, variant):
         drain, gate, source, bulk = device["nets"]
         if variant == "bare":
             # Rewire rather than delete, so mismatch draws stay on the same devices
-            feedback = re.fullmatch(r"MW[PN](\d)|M[PN]K()", device["name"])
+            feedback = re.fullmatch(FEEDBACK.get(cell, r"MW[PN](\d)|M[PN]K()"), device["name"])
             sense = re.fullmatch(r"MS[PN]\d", device["name"])
             if feedback:
-                drain = f"open{feedback.group(1) or ''}"
+                drain = "open" + "".join(group for group in feedback.groups() if group)
             elif sense:
                 gate = "VSS"
         lines.append(f"X{device['name'][1:]} {drain} {gate} {source} {bulk} {device['model']} "

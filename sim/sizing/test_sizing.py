@@ -144,7 +144,7 @@ def test_missing_cdl_fails(tmp_path, monkeypatch):
         run.read_cdl("gu_test")
 
 
-@pytest.mark.parametrize("cell, count", [("gu_c2_x1", 8), ("gu_dcvsl_xor2", 21)])
+@pytest.mark.parametrize("cell, count", [("gu_c2_x1", 14), ("gu_dcvsl_xor2", 21)])
 def test_cell_cdls_meet_the_rules(cell, count):
     assert len(run.read_cdl(cell)[1]) == count
 
@@ -155,7 +155,9 @@ def test_bare_variant_keeps_cross_coupled_keepers():
     assert "XWP1 open1 ys VDD VDD" in netlist
     assert "XSN2 yns VSS VSS VSS" in netlist
     assert "XPK open qn" not in netlist
-    assert "XPK open Q VDD VDD" in run.spice_netlist("gu_c2_x1", "bare")
+    c2 = run.spice_netlist("gu_c2_x1", "bare")
+    assert "XPK1 open1 Q kp1 VDD" in c2 and "XNK2 open2 Q kn2 VSS" in c2
+    assert "XPKA kp1 A VDD VDD" in c2 and "XNKB kn2 B VSS VSS" in c2
 
 
 # CONTENTION LIMIT

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gudrel import build, cdl, lef, pinaccess, primitives
-from gudrel.cells import PCELLS, gu_ac2p_x1
+from gudrel.cells import PCELLS, gu_ac2p_x1, gu_c2_x1
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(PCELLS)
@@ -137,12 +137,12 @@ def test_garbled_schematic_fails(tmp_path, capsys, monkeypatch):
     assert contents(out) == []
 
 
-def test_schematic_without_device_fails(tmp_path, capsys, monkeypatch):
-    schematic_copy(tmp_path, monkeypatch, "gu_dcvsl_xor2",
-                   lambda text: re.sub(r"^MNF .*\n", "", text, flags=re.MULTILINE))
+@pytest.mark.parametrize("cell, device", [("gu_dcvsl_xor2", "MNF"), ("gu_c2_x1", "MNK2"), ("gu_c2_x1", "MPKA")])
+def test_schematic_without_device_fails(tmp_path, capsys, monkeypatch, cell, device):
+    schematic_copy(tmp_path, monkeypatch, cell, lambda text: re.sub(rf"^{device} .*\n", "", text, flags=re.MULTILINE))
     out = tmp_path / "gds"
-    code, error = run(capsys, "gu_dcvsl_xor2", "--out", out)
-    assert code == 1 and "gu_dcvsl_xor2 has no device MNF" in error
+    code, error = run(capsys, cell, "--out", out)
+    assert code == 1 and f"{cell} has no device {device}" in error
     assert contents(out) == []
 
 
@@ -151,8 +151,8 @@ def test_schematic_without_device_fails(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("cell, device, field, value", [
     ("gu_c2_x1", "MN1", "w", "5.0"),
     ("gu_c2_x1", "MPO", "w", "5.0"),
-    ("gu_c2_x1", "MNK", "w", "0.145"),
-    ("gu_c2_x1", "MPK", "l", "0.125"),
+    ("gu_c2_x1", "MNK1", "w", "0.145"),
+    ("gu_c2_x1", "MPKB", "l", "0.125"),
     ("gu_c2_x1", "MN2", "w", "0.601"),
     ("gu_dcvsl_xor2", "MNF", "w", "5.0"),
     ("gu_dcvsl_xor2", "MN1", "w", "0.965"),
@@ -440,3 +440,80 @@ def test_gate_contact_fills_a_gap_beside_a_longer_gate(layout_cell, longer, end,
     poly = db.Region(layout_cell.begin_shapes_rec(layout_cell.layout().layer(5, 0))).merged()
     y0, y1 = (2170, round(end * 1000)) if longer == "MP" else (round(end * 1000), 1870)
     assert (db.Region(db.Box(1870, y0, 2130, y1)) - poly).is_empty() == filled
+
+
+# C-ELEMENT
+
+C2_KEEPER = ("MPK1", "MPK2", "MNK1", "MNK2")
+# Ends of the size range (NMOS 0.15 to 0.74 um wide, PMOS 0.15 to 1.0 um, L of the devices on Q 0.13 to 2.0 um),
+# and the cell width that each gives, in sites.
+C2_EXTREMES = {
+    "narrow": (0.15, 0.15, 0.13, 9),
+    "narrow_long_keeper": (0.15, 0.15, 2.0, 17),
+    "wide": (0.74, 1.0, 0.13, 9),
+    "wide_long_keeper": (0.74, 1.0, 2.0, 16),
+    "odd_keeper": (0.3, 0.5, 0.135, 9),
+}
+
+
+def c2_sizes(nmos, pmos, keeper):
+    def edit(text):
+        for device in gu_c2_x1.DEVICES:
+            text = set_size(device, "w", nmos if device.startswith("MN") else pmos)(text)
+        for device in C2_KEEPER:
+            text = set_size(device, "l", keeper)(text)
+        return text
+    return edit
+
+
+@pytest.mark.parametrize("extreme", sorted(C2_EXTREMES))
+def test_c2_extremes_keep_pin_access(tmp_path, monkeypatch, extreme):
+    nmos, pmos, keeper, sites = C2_EXTREMES[extreme]
+    copy = schematic_copy(tmp_path, monkeypatch, "gu_c2_x1", c2_sizes(nmos, pmos, keeper))
+    gds = build.build_cell("gu_c2_x1", tmp_path / "gds")
+    layout = read_gds(gds)
+    boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*BOUNDARY))).bbox()
+    assert boundary.width() == sites * 480
+    out = tmp_path / "gu_c2_x1.lef"
+    lef.write_lef(str(gds), "gu_c2_x1", str(out), lef.cdl_directions(str(copy), "gu_c2_x1"))
+    assert pinaccess.check(out) == []
+
+
+# The least channel is 0.39 um from the B wire to the Q wire, plus 0.28 um to each row: with the widest NMOS at
+# 0.74 um the widest PMOS is 1.13 um, and with the widest PMOS at 1.0 um the widest NMOS is 0.87 um.
+@pytest.mark.parametrize("device, value", [("MPO", "1.13"), ("MP1", "1.13"), ("MPKB", "1.13"), ("MNO", "0.87"),
+                                           ("MN2", "0.87"), ("MNK1", "0.87")])
+def test_c2_size_at_channel_limit_builds(tmp_path, capsys, monkeypatch, device, value):
+    schematic_copy(tmp_path, monkeypatch, "gu_c2_x1", set_size(device, "w", value))
+    out = tmp_path / "gds"
+    code, error = run(capsys, "gu_c2_x1", "--out", out)
+    assert code == 0, error
+    assert contents(out) == ["gu_c2_x1.gds"]
+
+
+@pytest.mark.parametrize("device, value", [("MPO", "1.135"), ("MP1", "1.135"), ("MPKB", "1.135"), ("MNO", "0.875"),
+                                           ("MN2", "0.875"), ("MNK1", "0.875")])
+def test_c2_size_past_channel_limit_fails(tmp_path, capsys, monkeypatch, device, value):
+    schematic_copy(tmp_path, monkeypatch, "gu_c2_x1", set_size(device, "w", value))
+    out = tmp_path / "gds"
+    code, error = run(capsys, "gu_c2_x1", "--out", out)
+    assert code == 1
+    assert re.search(r"gu_c2_x1: the channel between y=\S+ and y=\S+ is too narrow", error)
+    assert contents(out) == []
+
+
+def c2_levels(widest, pmos):
+    """Channel levels with every NMOS at 0.74 um and one PMOS, first or last in the table, at pmos."""
+    sizes = {name: (0.74 if name.startswith("MN") else 0.15, 0.13) for name in gu_c2_x1.DEVICES}
+    sizes[widest] = (pmos, 0.13)
+    return gu_c2_x1.channel_levels(sizes)
+
+
+@pytest.mark.parametrize("widest", ["MP1", "MPKB"])
+@pytest.mark.parametrize("pmos, fits", [(1.13, True), (1.135, False)])
+def test_c2_narrowest_channel(widest, pmos, fits):
+    if fits:
+        assert c2_levels(widest, pmos) == pytest.approx((1.5, 1.95, 1.89))
+    else:
+        with pytest.raises(build.LayoutError, match="gu_c2_x1: the channel between y=1.220 and y=2.165 is too narrow"):
+            c2_levels(widest, pmos)

@@ -385,12 +385,12 @@ def test_schedule_refuses_a_measured_step_that_moves_two_pins():
 # LIBERTY WRITER
 def test_area_reads_the_lef_size(tmp_path):
     lef = ROOT / "lef" / "gu_c2_x1.lef"
-    assert writer.area(lef) == pytest.approx(3.84 * 3.78)
+    assert writer.area(lef) == pytest.approx(4.32 * 3.78)
 
     text = lef.read_text()
-    assert "SIZE 3.84 BY 3.78 ;" in text
+    assert "SIZE 4.32 BY 3.78 ;" in text
     unsized = tmp_path / "gu_c2_x1.lef"
-    unsized.write_text(text.replace("SIZE 3.84 BY 3.78 ;", ""))
+    unsized.write_text(text.replace("SIZE 4.32 BY 3.78 ;", ""))
     with pytest.raises(ValueError, match="no SIZE"):
         writer.area(unsized)
 

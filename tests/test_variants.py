@@ -14,7 +14,7 @@ ONE = '''
 name = "gu_c2_x1_probe"
 cell = "gu_c2_x1"
 about = "probe"
-sizes = {MNK = [0.2, 1.5]}
+sizes = {MNK1 = [0.2, 1.5]}
 '''
 
 
@@ -41,9 +41,9 @@ def test_builds_gds_lef_and_resized_schematic(tmp_path):
     assert [cell.name for cell in layout.top_cells()] == ["gu_c2_x1_probe"]
     schematic = cdl.read("gu_c2_x1_probe", tmp_path / "out" / "cdl" / "gu_c2_x1_probe.cdl")
     original = cdl.read("gu_c2_x1")
-    assert (schematic.device("MNK").w, schematic.device("MNK").l) == (0.2, 1.5)
+    assert (schematic.device("MNK1").w, schematic.device("MNK1").l) == (0.2, 1.5)
     for name, device in original.devices.items():
-        if name != "MNK":
+        if name != "MNK1":
             assert (schematic.device(name).w, schematic.device(name).l) == (device.w, device.l)
     assert (tmp_path / "out" / "lef" / "gu_c2_x1_probe.lef").read_text().count("MACRO gu_c2_x1_probe") == 1
 
@@ -57,7 +57,7 @@ def test_builds_gds_lef_and_resized_schematic(tmp_path):
     (ONE.replace("gu_c2_x1_probe", "Bad-Name"), "no new cell name"),
     (ONE + ONE, "listed twice"),
     (ONE.replace('cell = "gu_c2_x1"', 'cell = "nokit_inv_1"'), "unknown cell"),
-    (ONE.replace("{MNK = [0.2, 1.5]}", "{}"), "changes no size"),
+    (ONE.replace("{MNK1 = [0.2, 1.5]}", "{}"), "changes no size"),
     (ONE.replace("[0.2, 1.5]", "[0.2]"), r"must be \[w, l\]"),
     (ONE.replace("[0.2, 1.5]", '["0.2", 1.5]'), r"must be \[w, l\]"),
     (ONE.replace("[0.2, 1.5]", "[true, 1.5]"), r"must be \[w, l\]"),
@@ -73,7 +73,7 @@ def test_missing_list_fails(tmp_path):
 
 
 def test_unknown_device_fails(tmp_path):
-    entry = variants.read_cases(write(tmp_path, ONE.replace("MNK", "MNX9")))[0]
+    entry = variants.read_cases(write(tmp_path, ONE.replace("MNK1", "MNX9")))[0]
     with pytest.raises(variants.VariantError, match="no device MNX9"):
         variants.build_variant(entry, tmp_path / "out")
 
@@ -95,5 +95,5 @@ def test_size_outside_the_rules_fails_the_command(tmp_path, capsys):
     cases = write(tmp_path, ONE.replace("[0.2, 1.5]", "[0.1, 1.5]"))
     assert variants.main(["--cases", str(cases), "--config", str(config(tmp_path, ["gu_c2_x1_probe"])),
                           "--out", str(tmp_path / "out")]) == 1
-    assert "MNK w" in capsys.readouterr().err
+    assert "MNK1 w" in capsys.readouterr().err
     assert not (tmp_path / "out" / "gds" / "gu_c2_x1_probe.gds").exists()

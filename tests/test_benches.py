@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 VDD = 1.2
 
 XOR_FEEDBACK = {"MWP1": "VDD", "MWN1": "VSS", "MWP2": "VDD", "MWN2": "VSS"}
-C2_KEEPER = {"MPK": "VDD", "MNK": "VSS"}
+C2_KEEPER = {"MPK1": "VDD", "MPK2": "VDD", "MNK1": "VSS", "MNK2": "VSS"}
 
 
 # NETLISTS
@@ -73,7 +73,7 @@ def test_twin_keeps_every_other_line():
     cut = simulation.cut_feedback(text, "gu_c2_x1", contention.CElement.held)
     keeper = {number for number, name in names.items() if name in C2_KEEPER}
     unchanged = [line for line in simulation.logical_lines(text) if line.split(" ", 1)[0] not in keeper]
-    assert len(unchanged) == len(simulation.logical_lines(text)) - 2
+    assert len(unchanged) == len(simulation.logical_lines(text)) - len(C2_KEEPER)
     assert set(unchanged) <= set(cut.splitlines())
 
 

@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # At this share of its usual settling time, exactly one point of gu_c2_x1 is cut short: the B fall of
 # b_last at the fastest slew and lightest load at slow, which has not reached 10% of VDD by the step's end.
-SHORT = 0.29
-ENOUGH = 0.30
+SHORT = 0.27
+ENOUGH = 0.28
 
 
 def make_lib(tmp_path, scale):

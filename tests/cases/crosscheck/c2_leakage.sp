@@ -12,7 +12,9 @@ cq q 0 1f
 * The inputs leave the C-element holding, so the operating point is steered to Q high.
 .nodeset v(q)=1.2 v(xdut.qn)=0
 
-.option reltol=1e-6 abstol=1e-18
+* Gmin and source stepping drop the nodeset and can settle in the other held state, so both are off and a
+* failed solve is an error.
+.option reltol=1e-6 abstol=1e-18 gminsteps=0 srcsteps=0
 .control
 op
 let leakage_pw = -1.2 * i(vvdd) * 1e12

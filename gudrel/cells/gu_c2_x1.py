@@ -243,11 +243,13 @@ def draw(drawer, sizes):
     gates, contacts = geometry["gates"], geometry["contacts"]
 
     # SUPPLIES
+    # The PMOS qn wire ends before the output supply column, so that column's VDD strip takes its whole diffusion.
     for index in HAND_CONTACTS:
         x_vss, x_vdd = plan.supply[index, "nmos"], plan.supply[index, "pmos"]
         _, top = diffusion_contact(drawer, x_vss, *LOW_CONTACT)
         rail_strap(drawer, x_vss, top - HALF_WIRE, "VSS")
-        bottom, _ = diffusion_contact(drawer, x_vdd, *HIGH_CONTACT)
+        height = row_height(sizes, cols[index - 1].pmos.name, cols[index + 1].pmos.name)
+        bottom, _ = diffusion_contact(drawer, x_vdd, *(HIGH_CONTACT if index == A_SUPPLY else (P_TOP - height, P_TOP)))
         rail_strap(drawer, x_vdd, bottom + HALF_WIRE, "VDD")
 
     # GATE LINES

@@ -33,19 +33,25 @@ Because the cells are single-finger on a fixed 3.78 um row, W does not change th
 
 ## gu_c2_x1
 
+The cell is the four-high C-element into an output inverter, with a keeper on qn that the inputs switch off. Each side of the keeper is two paths from qn to its rail, and each path is a device gated by Q at qn in series with a device gated by A or by B at the rail. The pull-down keeper therefore conducts only while Q is high and A or B is still high, and the pull-up keeper only while Q is low and A or B is still low. The last input to change turns off the keeper that its stack must overwrite. In every hold state, (A, B) = (1, 0) or (0, 1) with Q high or low, one path on the side that holds qn conducts.
+
 | Device | Role | W (um) | L (um) |
 |---|---|---|---|
 | MP1, MP2 | PMOS stack | 1.00 | 0.13 |
 | MN1, MN2 | NMOS stack | 0.60 | 0.13 |
 | MPO | output inverter PMOS | 1.00 | 0.13 |
 | MNO | output inverter NMOS | 0.74 | 0.13 |
-| MPK | keeper PMOS | 0.15 | 1.00 |
-| MNK | keeper NMOS | 0.15 | 1.00 |
+| MPK1, MPK2 | keeper PMOS on Q, at qn | 0.15 | 0.13 |
+| MPKA, MPKB | keeper PMOS on A and B, at VDD | 0.15 | 0.13 |
+| MNK1, MNK2 | keeper NMOS on Q, at qn | 0.15 | 0.13 |
+| MNKA, MNKB | keeper NMOS on A and B, at VSS | 0.15 | 0.13 |
 
-- When qn rises, the PMOS stack fights the keeper NMOS, and this is worst on fs. The stack therefore sits at the 1.0 um limit.
-- An NMOS stack of 0.6 um brings the rise and fall delays at 12 fF within 15 ps of each other at typ.
-- The output inverter is at the limits, close to the kit's sg13g2_inv_1 (1.12/0.74 um).
-- The keeper has minimum W and maximum L.
+- The first keeper was a plain weak inverter on qn (W 0.15 um, L 1.0 um). The PMOS stack fought it on every fall, and the fall push-out reached 42.3% at fs 1.08 V -40 C and light load, 44.5% with mismatch.
+- With the keeper switched off by the inputs, the worst push-out over the 22 evaluate runs is 22.7% on the fall (fs 1.08 V 125 C, light) and 15.4% on the rise (slow 1.08 V 125 C, light). The bare twin of these decks leaves the drains of MPK1, MPK2, MNK1 and MNK2 open, so its qn is lighter than the cell's. The sign-off bench keeps those drains and ties the gates off instead, and on the schematic it gave 13.6% on the fall at fs 1.08 V -40 C.
+- Every keeper device is at the minimum. Longer or wider keeper devices only raised the fall push-out at light load: L 1.0 um on the four devices on Q gave 56.9% (fs 1.08 V -40 C). L 0.5 um on the four devices on A and B gave 26.6% (fs 1.32 V 125 C), W 0.3 um on them 26.2% (fs 1.08 V 125 C), and W 0.3 um on the devices on Q 36.0% (fs 1.08 V 125 C).
+- The stacks and the output inverter keep the sizes of the first cell. The PMOS stack stays at its 1.0 um limit, which was chosen against the first keeper, and narrower stacks were not run with the new one. An NMOS stack of 0.6 um kept the rise and fall delays at 12 fF within 15 ps of each other at typ. The output inverter is at the limits, close to the kit's sg13g2_inv_1 (1.12/0.74 um).
+
+The keeper trends come from runs of the c2 deck on scratch copies of the CDL (`run.py c2 --cdl gu_c2_x1=FILE --tag NAME`), which are not kept. The cell has 14 devices with 6.14 um of total gate width (3.60 um PMOS, 2.54 um NMOS). Its layout has seven gate columns and is 9 sites wide (4.32 by 3.78 um, 16.33 um2), one site more than the first cell.
 
 ## gu_tgedcvsl_xor2
 
@@ -130,6 +136,8 @@ build/venv/bin/python -m pytest sim/sizing
 ```
 
 The first set is 324 runs and took 553 s wall time on six workers. The second is 175 runs (tg 73, ac2p 51, cd2 51) and took 1136 s on two workers. It ends with 20 failed runs, all of them gu_cd2_x1 evaluate runs that miss the push-out bound (see Open points), and no errors. `$PYTHON_EXE` has no pytest on this machine, so the tests run from the venv, as `make test` does.
+
+The gu_c2_x1 figures come from a later run of the same decks on its present CDL, `run.py c2 hold --jobs 3` (58 runs, 96 s) and `run.py mismatch --jobs 3` (200 runs, 637 s). None failed, and the gu_dcvsl_xor2 rows of both runs came out unchanged.
 
 The layout limits that the runner checks differ by cell. gu_dcvsl_xor2 and gu_c2_x1 keep W 0.15 to 0.74 um (NMOS) and 0.15 to 1.0 um (PMOS) with L 0.13 to 1.0 um. gu_ac2p_x1 and gu_cd2_x1 have the same widths, L 0.13 um, and L up to 2.0 um for the keeper. gu_tgedcvsl_xor2 has W 0.15 to 0.75 um in its rail core and tree, MNF up to 1.5 um on a 10 nm grid so that it halves onto two fingers, W up to 0.5 um (NMOS) and 0.6 um (PMOS) in the transmission gates and local inverters, L 0.13 um, and L up to 2.0 um for the staticizer weak devices.
 
@@ -270,8 +278,8 @@ The kit's mismatch libraries (`mos_sf_mismatch`, `mos_fs_mismatch`) apply their 
 | dcvsl_eval | sf 1.08 V 125 C | light | 1 to 20 | 179 | 16.2 | -1.3 | 385 | 0 |
 | dcvsl_eval | fs 1.08 V -40 C | fo4 | 1 to 20 | 224 | 12.1 | 10.4 | 468 | 0 |
 | dcvsl_eval | fs 1.08 V 125 C | fo4 | 1 to 20 | 227 | 9.8 | 5.4 | 501 | 0 |
-| c2_eval | sf 1.08 V -40 C | light | 1 to 10 | 141 | 30.3 | | | 0 |
-| c2_eval | fs 1.08 V -40 C | light | 1 to 10 | 168 | 44.5 | | | 0 |
+| c2_eval | sf 1.08 V -40 C | light | 1 to 10 | 128 | 18.1 | | | 0 |
+| c2_eval | fs 1.08 V -40 C | light | 1 to 10 | 138 | 21.0 | | | 0 |
 
 ### Retention
 
@@ -286,17 +294,17 @@ The hold decks run 100 us at 125 C with PRE high. The DCVSL deck has one instanc
 | dcvsl_hold | sf 1.32 V 125 C | c00y 0.028 | cspy 99.99 |
 | dcvsl_hold | fs 1.08 V 125 C | c00y 0.016 | cspy 99.93 |
 | dcvsl_hold | fs 1.32 V 125 C | c00y 0.023 | cspy 99.95 |
-| c2_hold | typ 1.20 V 125 C | xq1b.qn 0.214 | xq0b.qn 99.84 |
-| c2_hold | slow 1.08 V 125 C | xq1b.qn 0.330 | xq0b.qn 99.84 |
-| c2_hold | fast 1.32 V 125 C | xq1b.qn 0.169 | xq0b.qn 99.77 |
-| c2_hold | sf 1.08 V 125 C | xq1b.qn 0.310 | xq0b.qn 99.83 |
-| c2_hold | sf 1.32 V 125 C | xq1b.qn 0.184 | xq0b.qn 99.88 |
-| c2_hold | fs 1.08 V 125 C | xq1b.qn 0.260 | xq0b.qn 99.76 |
-| c2_hold | fs 1.32 V 125 C | xq1b.qn 0.161 | xq0b.qn 99.83 |
+| c2_hold | typ 1.20 V 125 C | xq1b.qn 0.033 | xq0b.qn 99.97 |
+| c2_hold | slow 1.08 V 125 C | xq1b.qn 0.068 | xq0b.qn 99.96 |
+| c2_hold | fast 1.32 V 125 C | xq1b.qn 0.034 | xq0b.qn 99.98 |
+| c2_hold | sf 1.08 V 125 C | xq1b.qn 0.064 | xq0b.qn 99.97 |
+| c2_hold | sf 1.32 V 125 C | xq1b.qn 0.032 | xq0b.qn 99.98 |
+| c2_hold | fs 1.08 V 125 C | xq1b.qn 0.052 | xq0b.qn 99.96 |
+| c2_hold | fs 1.32 V 125 C | xq1b.qn 0.032 | xq0b.qn 99.97 |
 
 Node names are the deck's own. For example, c01yn is Y_N of the instance with code A=0, B=1, cspy is Y of the spacer instance, and a trailing b marks the kit inverter output on that rail.
 
-The C-element's worst low node is qn at the start of its window, 1 ns after the input edge, where it is still settling. The simulator's step there is about 0.5 ns and the figure is interpolated across it, so it is an upper bound. At 100 us the same node is at 0.007% of VDD (typ).
+The C-element's worst low node is qn at the start of its window, 1 ns after the input edge, where it is still settling. The simulator's step there is about 0.5 ns and the figure is interpolated across it, so it is an upper bound. At 100 us the same node is at 0.0016% of VDD (typ).
 
 ### C-element
 
@@ -304,28 +312,28 @@ Q delay is from the 50% point of the last input to the 50% point of Q. Each figu
 
 | Corner | Load | Rise (ps) | Fall (ps) | Push-out rise (%) | Push-out fall (%) |
 |---|---|---|---|---|---|
-| typ 1.20 V 25 C | light | 98 | 116 | 13.9 | 29.4 |
-| typ 1.20 V 25 C | fo4 | 134 | 149 | 11.0 | 25.8 |
-| slow 1.08 V 125 C | light | 149 | 172 | 14.1 | 28.4 |
-| slow 1.08 V 125 C | fo4 | 205 | 223 | 11.1 | 24.2 |
-| fast 1.32 V -40 C | light | 71 | 80 | 14.0 | 27.6 |
-| fast 1.32 V -40 C | fo4 | 94 | 101 | 11.4 | 24.4 |
-| sf 1.08 V -40 C | light | 127 | 138 | 14.7 | 29.1 |
-| sf 1.08 V -40 C | fo4 | 165 | 181 | 12.1 | 25.3 |
-| sf 1.08 V 125 C | light | 127 | 131 | 14.8 | 23.6 |
-| sf 1.08 V 125 C | fo4 | 167 | 174 | 12.1 | 19.9 |
-| sf 1.32 V -40 C | light | 81 | 91 | 13.6 | 25.8 |
-| sf 1.32 V -40 C | fo4 | 107 | 118 | 11.1 | 22.2 |
-| sf 1.32 V 125 C | light | 90 | 94 | 14.3 | 23.1 |
-| sf 1.32 V 125 C | fo4 | 119 | 126 | 11.6 | 19.1 |
-| fs 1.08 V -40 C | light | 120 | 164 | 14.3 | 42.3 |
-| fs 1.08 V -40 C | fo4 | 167 | 204 | 10.9 | 38.4 |
-| fs 1.08 V 125 C | light | 124 | 147 | 14.8 | 30.7 |
-| fs 1.08 V 125 C | fo4 | 173 | 187 | 11.3 | 26.8 |
-| fs 1.32 V -40 C | light | 80 | 101 | 13.6 | 33.3 |
-| fs 1.32 V -40 C | fo4 | 111 | 126 | 10.5 | 29.7 |
-| fs 1.32 V 125 C | light | 89 | 103 | 14.4 | 28.4 |
-| fs 1.32 V 125 C | fo4 | 125 | 132 | 11.1 | 24.1 |
+| typ 1.20 V 25 C | light | 93 | 104 | 13.6 | 20.2 |
+| typ 1.20 V 25 C | fo4 | 129 | 135 | 10.6 | 16.6 |
+| slow 1.08 V 125 C | light | 144 | 157 | 15.4 | 21.9 |
+| slow 1.08 V 125 C | fo4 | 200 | 207 | 11.9 | 17.6 |
+| fast 1.32 V -40 C | light | 67 | 71 | 12.1 | 18.2 |
+| fast 1.32 V -40 C | fo4 | 90 | 91 | 9.8 | 15.1 |
+| sf 1.08 V -40 C | light | 122 | 122 | 14.8 | 17.4 |
+| sf 1.08 V -40 C | fo4 | 160 | 161 | 12.1 | 14.0 |
+| sf 1.08 V 125 C | light | 122 | 119 | 15.2 | 18.5 |
+| sf 1.08 V 125 C | fo4 | 163 | 162 | 12.3 | 14.7 |
+| sf 1.32 V -40 C | light | 78 | 82 | 13.1 | 18.0 |
+| sf 1.32 V -40 C | fo4 | 104 | 108 | 10.7 | 14.6 |
+| sf 1.32 V 125 C | light | 86 | 87 | 14.1 | 19.1 |
+| sf 1.32 V 125 C | fo4 | 116 | 117 | 11.2 | 15.0 |
+| fs 1.08 V -40 C | light | 114 | 135 | 13.8 | 20.2 |
+| fs 1.08 V -40 C | fo4 | 161 | 170 | 10.5 | 16.9 |
+| fs 1.08 V 125 C | light | 117 | 132 | 14.0 | 22.7 |
+| fs 1.08 V 125 C | fo4 | 167 | 171 | 10.5 | 18.7 |
+| fs 1.32 V -40 C | light | 75 | 88 | 12.4 | 20.7 |
+| fs 1.32 V -40 C | fo4 | 106 | 112 | 9.5 | 17.3 |
+| fs 1.32 V 125 C | light | 84 | 94 | 13.0 | 22.6 |
+| fs 1.32 V 125 C | fo4 | 120 | 122 | 9.7 | 18.5 |
 
 The stacks overwrite the keeper at every corner and in every mismatch seed.
 
@@ -496,11 +504,11 @@ Each check is taken on one cycle or input order, while the tables above give the
 | To 90% | PRE fall to Y at 90% of VDD, cycle 0 | typ 1.20 V 25 C, light | 152.47 ps | 152.47 ps |
 | Push-out eval | evaluate delay of both twins, cycle 0 | typ 1.20 V 25 C, light | 13.00% | 13.00% |
 | Push-out precharge | precharge delay of both twins, cycle 0 | fs 1.08 V -40 C, fo4 | 9.12% | 9.12% |
-| C-element rise | B rise to Q rise, A first | typ 1.20 V 25 C, light | 93.87 ps | 93.87 ps |
-| C-element fall | B fall to Q fall, A first | typ 1.20 V 25 C, light | 111.30 ps | 111.30 ps |
-| C-element push-out | rise and fall delays of both twins, A first | typ 1.20 V 25 C, light | 9.81%, 20.02% | 9.81%, 20.02% |
+| C-element rise | B rise to Q rise, A first | typ 1.20 V 25 C, light | 88.64 ps | 88.64 ps |
+| C-element fall | B fall to Q fall, A first | typ 1.20 V 25 C, light | 98.27 ps | 98.27 ps |
+| C-element push-out | rise and fall delays of both twins, A first | typ 1.20 V 25 C, light | 8.48%, 11.16% | 8.48%, 11.16% |
 | DCVSL retention | every node from 5 ns, named low or high in the deck | typ 1.20 V 125 C | c00y 0.0197%, cspy 99.975% | c00y 0.0197%, cspy 99.975% |
-| C-element retention | every node from 3 ns, named low or high in the deck | typ 1.20 V 125 C | xq1b.qn 0.2143%, xq0b.qn 99.838% | xq1b.qn 0.2143%, xq0b.qn 99.838% |
+| C-element retention | every node from 3 ns, named low or high in the deck | typ 1.20 V 125 C | xq1b.qn 0.0334%, xq0b.qn 99.973% | xq1b.qn 0.0334%, xq0b.qn 99.973% |
 | TG evaluate delay | PRE rise to Y fall, code 00 (cycle 0) | typ 1.20 V 25 C, light | 70.07 ps | 70.07 ps |
 | TG to 10% | PRE rise to Y at 10% of VDD, cycle 0 | typ 1.20 V 25 C, light | 154.67 ps | 154.67 ps |
 | TG precharge | PRE fall to Y rise, cycle 0 | typ 1.20 V 25 C, light | 66.39 ps | 66.39 ps |
@@ -527,7 +535,7 @@ Each check is taken on one cycle or input order, while the tables above give the
 | ac2p retention | every node from 3 ns | typ 1.20 V 125 C | xq1.qn 0.0401%, xq0.qn 99.971% | xq1.qn 0.0401%, xq0.qn 99.971% |
 | cd2 retention | every node from 3 ns | typ 1.20 V 125 C | xd1b.qn 4.1121%, xd0b.qn 99.604% | xd1b.qn 4.1121%, xd0b.qn 99.604% |
 
-The hold decks give the level that each node must hold in the name of its `meas`, so a swapped rail in the runner finds no matching measurement. The `meas` minimum and maximum only look at samples inside the window, while the runner interpolates the window ends. Because the step at the start of a hold window can be 0.5 ns, the hold decks also take each node's value at the start. Without it, the C-element's worst low at typ read 0.153% against the runner's 0.214%.
+The hold decks give the level that each node must hold in the name of its `meas`, so a swapped rail in the runner finds no matching measurement. The `meas` minimum and maximum only look at samples inside the window, while the runner interpolates the window ends. Because the step at the start of a hold window can be 0.5 ns, the hold decks also take each node's value at the start. Without it, the worst low of the first C-element at typ read 0.153% against the runner's 0.214%.
 
 We repeated the 124 nominal runs (dcvsl, c2 and hold) with these checks in 284 s on four workers. Every check passed and every table row came out unchanged. The mismatch runs were not repeated.
 
@@ -535,12 +543,11 @@ The later decks are checked in the same way. Current has a tolerance of 2% (at l
 
 ## Open points
 
-- The C-element's fall is pushed out by up to 42.3% against its keeper-less twin (fs 1.08 V -40 C, light), and by 44.5% with mismatch. The spec row on the extracted netlist bounds it to 30%, and it misses there at 38.8%. The keeper already has minimum W and a long L, so a smaller push-out needs another keeper arrangement.
 - The falling DCVSL rail has a slow tail. It reaches 10% of VDD about 2.2 times later than 50%, because the four-high stack is resistive near the end of the swing. A next stage reads the rail through a kit inverter, so the 50% figure is the one that matters for it.
 - The delay and contention runs cover 50 ps input ramps only. Leakage, supply steps and the fast corner at 125 C for delay were not run. The fast corner at 125 C appears only in the retention rows.
 - Mismatch is the kit's local mismatch on top of the corner models, with 20 or 10 fixed seeds. It is not a full statistical run.
 - gu_cd2_x1 misses the 30% push-out bound on the DONE fall, with up to 61.5% (fs 1.08 V -40 C, light) and over 30% in 20 of its 22 runs. The stack is at its width limit and MNK at its length limit, and a stack of 2.0 um (two fingers) still gave 37.1% in an exploratory run. Meeting the bound needs another arrangement, such as a keeper that the inputs turn off, or the per-pair ORs in front of a two-input C-element. This is a topology change, and we did not make it.
-- A keeper NMOS that the inputs switch off meets the bound on both C-elements. MNK (W 0.15 um, L 0.13 um) goes from qn to a footer node, and minimum NMOS on every input (A and B in gu_c2_x1, A, A_N, B and B_N in gu_cd2_x1) join that node to VSS in parallel. With every input low the pull-up stack then meets no keeper, and with any input still high qn is held low as before. A scratch run of `sim/sizing/run.py c2 cd2 hold` with this change in both CDLs (109 runs, none failed, not committed) gave a worst fall push-out of 15.5% for gu_c2_x1 and 15.6% for gu_cd2_x1, and held every qn within 0.6% of VDD of its rail for 100 us at 125 C. A long MNK is worse here (30.3% and 53.6% at L 1.0 and 2.0 um), because of its gate coupling. The layout is not drawn: the gate matrix leaves no GatPoly or Metal1 path from the footers to MNK in either cell.
+- A keeper NMOS that the inputs switch off would meet the bound on gu_cd2_x1 too. MNK (W 0.15 um, L 0.13 um) goes from qn to a footer node, and minimum NMOS on A, A_N, B and B_N join that node to VSS in parallel. A scratch run of `sim/sizing/run.py c2 cd2 hold` with this change in the CDLs of both C-elements (109 runs, none failed, not committed) gave a worst fall push-out of 15.6% for gu_cd2_x1 and held every qn within 0.6% of VDD of its rail for 100 us at 125 C. A long MNK is worse here (30.3% and 53.6% at L 1.0 and 2.0 um), because of its gate coupling. The layout of gu_cd2_x1 has no such keeper yet. gu_c2_x1 now has one on both sides, drawn as two series paths per side (see gu_c2_x1).
 - The push-out of the gu_cd2_x1 order b_n then a is not judged, because its keeper-less twin has no settled qn to start from. The full cell's levels in that order are judged.
 - The spread of the gu_tgedcvsl_xor2 evaluate delay is 10.3% at typ and light load, and 6.6% at fo4. The matched-delay study asks for under 10% at typ, over three functions, on the extracted netlists.
 - f and fn float whenever A is at spacer, and the tree's gate capacitance moves them. We read the waveform files of the final tg_eval runs with a scratch script, so these figures have no second measurement. The floating node reached 1.74 V at fs 1.32 V -40 C (0.42 V above VDD) after PRE fell, and the lowest was -0.09 V. After PRE rises, the high one of f and fn fell to 85.5% of VDD at fs 1.32 V 125 C. The kit's gate-voltage limits were not checked against the 1.74 V.

@@ -45,7 +45,7 @@ still failing is listed, with its reason, in `signoff/pending`. The configuratio
 
 | Cell | Function | Status |
 |---|---|---|
-| gu_c2_x1 | Muller C-element with a weak keeper | drawn |
+| gu_c2_x1 | Muller C-element with a keeper that the inputs switch off | drawn |
 | gu_dcvsl_xor2 | Dy-DCVSL XOR2 and XNOR2 | drawn |
 | gu_tgedcvsl_xor2 | TG-EDCVSL XOR2 and XNOR2 | drawn |
 | gu_ac2p_x1 | asymmetric C-element (A common, P plus-only) | drawn |

@@ -122,8 +122,8 @@ uses its own decks and solver settings:
 The agreement column comes from a run of the cross-check tests on an earlier Liberty of 2026-12-20, made
 with a 5 ps search step. The committed Liberty passes the same tests in `make test`, which print no figures. The unit tests (`tests/test_char_units.py`) hold the record checks, the constraint criterion just
 past each limit, the search, and a fake ngspice that fails in each way listed above. `tests/test_char_make.py`
-runs `make lib` on gu_c2_x1 with its settling time cut to 0.29 of the usual, where exactly one point (the B fall
-at the fastest slew and lightest load at slow) has not settled, and the run must fail. At 0.30 it passes.
+runs `make lib` on gu_c2_x1 with its settling time cut to 0.27 of the usual, where exactly one point (the B fall
+at the fastest slew and lightest load at slow) has not settled, and the run must fail. At 0.28 it passes.
 
 ## Open points
 

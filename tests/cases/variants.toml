@@ -54,3 +54,33 @@ name = "gu_dcvsl_xor2_wide_keeper_p"
 cell = "gu_dcvsl_xor2"
 about = "MPK1 at 0.2 um and 0.6 um wide over MNX1 at 0.13 um, so that its gate reaches past MNX1 and down beside the MPP1 contact pad."
 sizes = {MPK1 = [0.6, 0.2]}
+
+[[variant]]
+name = "gu_c2_x1_wide_stack"
+cell = "gu_c2_x1"
+about = "MN1 and MN2 at 0.74 um, which gave an M1.b marker beside the input pins in the first drawing."
+sizes = {MN1 = [0.74, 0.13], MN2 = [0.74, 0.13]}
+
+[[variant]]
+name = "gu_c2_x1_narrow"
+cell = "gu_c2_x1"
+about = "Every device at 0.15 um, where Q of the first drawing had no on-track Via1 landing."
+sizes = {MP1 = [0.15, 0.13], MP2 = [0.15, 0.13], MN1 = [0.15, 0.13], MN2 = [0.15, 0.13], MPO = [0.15, 0.13], MNO = [0.15, 0.13], MPK1 = [0.15, 0.13], MPKA = [0.15, 0.13], MPK2 = [0.15, 0.13], MPKB = [0.15, 0.13], MNK1 = [0.15, 0.13], MNKA = [0.15, 0.13], MNK2 = [0.15, 0.13], MNKB = [0.15, 0.13]}
+
+[[variant]]
+name = "gu_c2_x1_channel"
+cell = "gu_c2_x1"
+about = "MPO at 1.13 um beside MNO at 0.74 um, which leaves the channel its least height of 0.39 um."
+sizes = {MPO = [1.13, 0.13]}
+
+[[variant]]
+name = "gu_c2_x1_odd"
+cell = "gu_c2_x1"
+about = "Every gate an odd number of grid steps long, the stack one step longer than the keeper beside it, with no padding of the diffusions for it."
+sizes = {MP1 = [1.0, 0.145], MP2 = [1.0, 0.135], MN1 = [0.6, 0.145], MN2 = [0.6, 0.135], MPO = [1.0, 0.135], MNO = [0.74, 0.135], MPK1 = [0.15, 0.135], MPKA = [0.15, 0.135], MPK2 = [0.15, 0.135], MPKB = [0.15, 0.135], MNK1 = [0.15, 0.135], MNKA = [0.15, 0.135], MNK2 = [0.15, 0.135], MNKB = [0.15, 0.135]}
+
+[[variant]]
+name = "gu_cd2_x1_odd"
+cell = "gu_cd2_x1"
+about = "Every gate an odd number of grid steps long, with the keeper on DONE one step longer than the output inverter."
+sizes = {MNA = [0.6, 0.135], MNAN = [0.6, 0.135], MNB = [0.6, 0.135], MNBN = [0.6, 0.135], MPA = [1.0, 0.135], MPAN = [1.0, 0.135], MPB = [1.0, 0.135], MPBN = [1.0, 0.135], MPO = [1.0, 0.135], MNO = [0.74, 0.135], MPK = [0.15, 0.145], MNK = [0.15, 0.145], MPKA = [0.15, 0.135], MPKAN = [0.15, 0.135], MPKB = [0.15, 0.135], MPKBN = [0.15, 0.135], MNKA = [0.15, 0.135], MNKAN = [0.15, 0.135], MNKB = [0.15, 0.135], MNKBN = [0.15, 0.135]}

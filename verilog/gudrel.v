@@ -40,8 +40,8 @@ module gu_c2_x1 (A, B, Q);
   // Each delay is the middle entry of its cell_rise or cell_fall table in gudrel_typ_1p20V_25C
   // (input_net_transition 0.08 ns, total_output_net_capacitance 0.012 pF).
   specify
-    (A => Q) = (0.146743, 0.159318);
-    (B => Q) = (0.152448, 0.164047);
+    (A => Q) = (0.147051, 0.149844);
+    (B => Q) = (0.154036, 0.15619);
   endspecify
 
 endmodule
@@ -343,10 +343,10 @@ module gu_cd2_x1 (A, A_N, B, B_N, DONE);
   // Each delay is the middle entry of its cell_rise or cell_fall table in gudrel_typ_1p20V_25C
   // (input_net_transition 0.08 ns, total_output_net_capacitance 0.012 pF).
   specify
-    (A => DONE) = (0.18036, 0.308083);
-    (A_N => DONE) = (0.180273, 0.30686);
-    (B => DONE) = (0.178593, 0.307811);
-    (B_N => DONE) = (0.170253, 0.293938);
+    (A => DONE) = (0.167894, 0.265122);
+    (A_N => DONE) = (0.167572, 0.260471);
+    (B => DONE) = (0.163155, 0.256532);
+    (B_N => DONE) = (0.156189, 0.242405);
   endspecify
 
 endmodule

@@ -20,8 +20,8 @@ Source: the statetable of Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/
 
 | Pin | Direction | Capacitance typ (pF) | Capacitance slow (pF) |
 |---|---|---|---|
-| A | input | 0.002166 | 0.002073 |
-| B | input | 0.002321 | 0.002246 |
+| A | input | 0.002857 | 0.002746 |
+| B | input | 0.003452 | 0.003359 |
 | Q | output |  |  |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`. Each capacitance is the mean of the rise and fall capacitance, taken at slew 0.08 ns and load 0.012 pF.
@@ -30,7 +30,7 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | Width (um) | Height (um) | Area (um2) |
 |---|---|---|
-| 3.84 | 3.78 | 14.5152 |
+| 4.32 | 3.78 | 16.3296 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`. The area equals the SIZE in `lef/gu_c2_x1.lef`.
 
@@ -42,19 +42,19 @@ Each arc is given at the FO4 point (input slew 0.08 ns, load 0.012 pF) and at a 
 
 | Arc | Output edge | Delay typ (ns) | Transition typ (ns) | Energy typ (pJ) | Delay slow (ns) | Transition slow (ns) | Energy slow (pJ) |
 |---|---|---|---|---|---|---|---|
-| B to Q | rise | 0.1524 | 0.0882 | 0.00896 | 0.2256 | 0.1356 | 0.007098 |
-| B to Q | fall | 0.164 | 0.07279 | 0.01426 | 0.2398 | 0.1144 | 0.01101 |
-| A to Q | rise | 0.1467 | 0.08816 | 0.008034 | 0.2193 | 0.1356 | 0.006394 |
-| A to Q | fall | 0.1593 | 0.07278 | 0.01436 | 0.2358 | 0.1144 | 0.01105 |
+| B to Q | rise | 0.154 | 0.07595 | 0.006704 | 0.2322 | 0.1177 | 0.005608 |
+| B to Q | fall | 0.1562 | 0.05912 | 0.01225 | 0.2355 | 0.09629 | 0.009961 |
+| A to Q | rise | 0.1471 | 0.07601 | 0.005911 | 0.223 | 0.1177 | 0.004939 |
+| A to Q | fall | 0.1498 | 0.0591 | 0.01221 | 0.2278 | 0.09663 | 0.009814 |
 
 ### Light point
 
 | Arc | Output edge | Delay typ (ns) | Transition typ (ns) | Delay slow (ns) | Transition slow (ns) |
 |---|---|---|---|---|---|
-| B to Q | rise | 0.1048 | 0.05328 | 0.1619 | 0.08179 |
-| B to Q | fall | 0.1211 | 0.04872 | 0.1825 | 0.07513 |
-| A to Q | rise | 0.1008 | 0.05327 | 0.1562 | 0.08164 |
-| A to Q | fall | 0.1181 | 0.04869 | 0.1783 | 0.0752 |
+| B to Q | rise | 0.1074 | 0.04185 | 0.1696 | 0.06597 |
+| B to Q | fall | 0.1165 | 0.0368 | 0.1811 | 0.05943 |
+| A to Q | rise | 0.1015 | 0.04195 | 0.1601 | 0.06572 |
+| A to Q | fall | 0.111 | 0.03674 | 0.1724 | 0.05918 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`.
 
@@ -62,12 +62,12 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | State | typ (pW) | slow (pW) |
 |---|---|---|
-| `!A&!B&!Q` | 173.4 | 804.4 |
-| `A&B&Q` | 206.2 | 404.1 |
-| `!A&B&!Q` | 166.6 | 861.6 |
-| `!A&B&Q` | 258.9 | 614.8 |
-| `A&!B&!Q` | 168.3 | 870.8 |
-| `A&!B&Q` | 234.8 | 745 |
-| cell (mean of the states) | 201.4 | 716.8 |
+| `!A&!B&!Q` | 115.2 | 476.3 |
+| `A&B&Q` | 51.8 | 386.5 |
+| `!A&B&!Q` | 110.1 | 549.5 |
+| `!A&B&Q` | 107 | 607.9 |
+| `A&!B&!Q` | 111.8 | 558.7 |
+| `A&!B&Q` | 82.87 | 738.1 |
+| cell (mean of the states) | 96.47 | 552.9 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`.

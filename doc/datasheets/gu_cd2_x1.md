@@ -25,10 +25,10 @@ Source: the statetable of Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/
 
 | Pin | Direction | Capacitance typ (pF) | Capacitance slow (pF) |
 |---|---|---|---|
-| A | input | 0.00218 | 0.002083 |
-| A_N | input | 0.002162 | 0.002064 |
-| B | input | 0.002136 | 0.002065 |
-| B_N | input | 0.002297 | 0.002226 |
+| A | input | 0.00278 | 0.002661 |
+| A_N | input | 0.002908 | 0.002787 |
+| B | input | 0.002846 | 0.002748 |
+| B_N | input | 0.003014 | 0.002914 |
 | DONE | output |  |  |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`. Each capacitance is the mean of the rise and fall capacitance, taken at slew 0.08 ns and load 0.012 pF.
@@ -37,7 +37,7 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | Width (um) | Height (um) | Area (um2) |
 |---|---|---|
-| 6.72 | 3.78 | 25.4016 |
+| 8.64 | 3.78 | 32.6592 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`. The area equals the SIZE in `lef/gu_cd2_x1.lef`.
 
@@ -49,27 +49,27 @@ Each arc is given at the FO4 point (input slew 0.08 ns, load 0.012 pF) and at a 
 
 | Arc | Output edge | Delay typ (ns) | Transition typ (ns) | Energy typ (pJ) | Delay slow (ns) | Transition slow (ns) | Energy slow (pJ) |
 |---|---|---|---|---|---|---|---|
-| A to DONE | rise | 0.1804 | 0.1015 | 0.01191 | 0.2746 | 0.1554 | 0.009468 |
-| A to DONE | fall | 0.3081 | 0.1131 | 0.01797 | 0.4711 | 0.1752 | 0.01386 |
-| A_N to DONE | rise | 0.1803 | 0.1015 | 0.01186 | 0.2744 | 0.1553 | 0.00943 |
-| A_N to DONE | fall | 0.3069 | 0.1135 | 0.01714 | 0.4695 | 0.1753 | 0.01326 |
-| B to DONE | rise | 0.1786 | 0.1015 | 0.01276 | 0.2706 | 0.1553 | 0.01012 |
-| B to DONE | fall | 0.3078 | 0.1131 | 0.01698 | 0.4706 | 0.1746 | 0.01318 |
-| B_N to DONE | rise | 0.1703 | 0.1009 | 0.01228 | 0.2568 | 0.1543 | 0.009706 |
-| B_N to DONE | fall | 0.2939 | 0.1134 | 0.01618 | 0.4469 | 0.175 | 0.01256 |
+| A to DONE | rise | 0.1679 | 0.07487 | 0.005722 | 0.2557 | 0.1161 | 0.004779 |
+| A to DONE | fall | 0.2651 | 0.08005 | 0.01464 | 0.4116 | 0.1294 | 0.01162 |
+| A_N to DONE | rise | 0.1676 | 0.07459 | 0.005614 | 0.2552 | 0.1167 | 0.004698 |
+| A_N to DONE | fall | 0.2605 | 0.08009 | 0.01381 | 0.4044 | 0.1292 | 0.01102 |
+| B to DONE | rise | 0.1632 | 0.07474 | 0.006414 | 0.2463 | 0.1169 | 0.005295 |
+| B to DONE | fall | 0.2565 | 0.07997 | 0.01345 | 0.3991 | 0.1293 | 0.01081 |
+| B_N to DONE | rise | 0.1562 | 0.07403 | 0.006284 | 0.235 | 0.1163 | 0.005144 |
+| B_N to DONE | fall | 0.2424 | 0.07986 | 0.01264 | 0.3758 | 0.1292 | 0.0102 |
 
 ### Light point
 
 | Arc | Output edge | Delay typ (ns) | Transition typ (ns) | Delay slow (ns) | Transition slow (ns) |
 |---|---|---|---|---|---|
-| A to DONE | rise | 0.132 | 0.06713 | 0.2077 | 0.1024 |
-| A to DONE | fall | 0.2612 | 0.0878 | 0.4011 | 0.1336 |
-| A_N to DONE | rise | 0.132 | 0.06713 | 0.2076 | 0.1024 |
-| A_N to DONE | fall | 0.2591 | 0.08779 | 0.3997 | 0.1339 |
-| B to DONE | rise | 0.1297 | 0.06712 | 0.2049 | 0.1023 |
-| B to DONE | fall | 0.2603 | 0.08779 | 0.4019 | 0.1339 |
-| B_N to DONE | rise | 0.1216 | 0.06635 | 0.192 | 0.1011 |
-| B_N to DONE | fall | 0.246 | 0.08779 | 0.3796 | 0.1339 |
+| A to DONE | rise | 0.1192 | 0.04145 | 0.1886 | 0.06546 |
+| A to DONE | fall | 0.2169 | 0.05501 | 0.3406 | 0.08863 |
+| A_N to DONE | rise | 0.119 | 0.04142 | 0.1883 | 0.06527 |
+| A_N to DONE | fall | 0.2125 | 0.05476 | 0.3346 | 0.08848 |
+| B to DONE | rise | 0.1145 | 0.04127 | 0.1809 | 0.06529 |
+| B to DONE | fall | 0.2106 | 0.05504 | 0.3312 | 0.08873 |
+| B_N to DONE | rise | 0.108 | 0.04076 | 0.1708 | 0.06454 |
+| B_N to DONE | fall | 0.1963 | 0.0549 | 0.3099 | 0.08871 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`.
 
@@ -77,11 +77,11 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | State | typ (pW) | slow (pW) |
 |---|---|---|
-| `!A&!A_N&!B&!B_N&!DONE` | 208.1 | 815.8 |
-| `A&!A_N&!B&!B_N&!DONE` | 214.1 | 953.1 |
-| `A&!A_N&B&!B_N&DONE` | 375.6 | 630.8 |
-| `!A&A_N&!B&B_N&DONE` | 391.9 | 459.9 |
-| `!A&!A_N&B&!B_N&DONE` | 433.3 | 796.9 |
-| cell (mean of the states) | 324.6 | 731.3 |
+| `!A&!A_N&!B&!B_N&!DONE` | 151.8 | 510.1 |
+| `A&!A_N&!B&!B_N&!DONE` | 158.3 | 655.2 |
+| `A&!A_N&B&!B_N&DONE` | 53.92 | 554.1 |
+| `!A&A_N&!B&B_N&DONE` | 70.93 | 382.9 |
+| `!A&!A_N&B&!B_N&DONE` | 114.9 | 727.7 |
+| cell (mean of the states) | 110 | 566 |
 
 Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`.

@@ -368,7 +368,7 @@ def test_keeper_holds_q_and_a_keeper_less_twin_agrees_with_a_second_simulation(f
     twin = simulation.cut_feedback(schematic, "gu_c2_x1", {"Q": "qn"})
     point = ff_hot("twin", twin + kit_inverter())
     records = {record["case"]: record for record in hold.run(C2, point)}
-    bench = records["A first, step 2, A 1, B 0, Q low on its keeper"]
+    bench = records["A first, step 4, A 0, B 1, Q high on its keeper"]
     assert bench["hold_pct"] > 10
 
     text = (CASES / "c2_hold_twin.sp").read_text().replace("@HEADER@", str(point.header))
@@ -377,5 +377,5 @@ def test_keeper_holds_q_and_a_keeper_less_twin_agrees_with_a_second_simulation(f
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     simulation.check_log(done.stdout + done.stderr, done.returncode)
     second = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)}
-    assert bench["hold_pct"] == pytest.approx(100 * second["q_high"] / 1.32, abs=0.5)
-    assert bench["hold_qn_pct"] == pytest.approx(100 * (1 - second["qn_low"] / 1.32), abs=0.5)
+    assert bench["hold_pct"] == pytest.approx(100 * (1 - second["q_low"] / 1.32), abs=0.5)
+    assert bench["hold_qn_pct"] == pytest.approx(100 * second["qn_high"] / 1.32, abs=0.5)

@@ -19,7 +19,7 @@ The inputs come from kit sg13g2_inv_1 inverters and the output drives one. The l
 
 The driven states between the held ones are judged too. Rows `hold_c2`, `hold_ac2p` and `hold_cd2` bound `hold_pct` to 10%, the level to which the retention row holds a rail. The qn rows are stretch rows, because the next stage sees only the output and the output inverter hides a partial droop of qn. They show a keeper that weakens before the output moves.
 
-The deck uses Gear integration with steps of up to 1 us. With trapezoidal integration the held nodes rang by up to 0.3% of VDD after each edge (gu_c2_x1, ff 1.32 V 125 C), against 0.0014% with Gear. With its keeper switched off, Q of gu_c2_x1 held high at (A, B) = (0, 1) falls to VSS at ff 1.32 V 125 C, and `tests/test_hold.py` compares that case with a second deck. The keeper-less cell of de9e2c6 lost Q low at (1, 0) instead, and the input-gated keeper's devices on A and B, left in place in the twin, now leak enough to hold that one.
+The deck uses Gear integration with steps of up to 1 us. With trapezoidal integration the held nodes rang by up to 0.3% of VDD after each edge (gu_c2_x1, ff 1.32 V 125 C), against 0.0014% with Gear. With its keeper switched off, Q of gu_c2_x1 held high at (A, B) = (0, 1) falls to VSS at ff 1.32 V 125 C, and `tests/test_hold.py` compares that case with a second deck. The keeper-less cell of de9e2c6 lost Q low at (1, 0) instead. The twin of the redrawn cell keeps Q low there for the 100 us at this corner (0.007% of VDD, qn 6.8%), from the leakage of the devices that stay in place, so that state no longer shows a missing keeper.
 
 ## Results
 

@@ -6,7 +6,9 @@ detection, so most faults found in the architecture lose, double or corrupt toke
 Rows 1 to 14 are the findings of *Design review of the architecture*, and rows S1 to S4 are the cases of
 *Cases from a second review of the plan*. Rows E1 to E7 are the cases that a review of the drawn gu_dcvsl_xor2
 and gu_c2_x1 found on their extracted netlists and in a small routed test block, as filed in the issue *Repair:
-gu_dcvsl_xor2 after extraction*. The design was changed for every one of them.
+gu_dcvsl_xor2 after extraction*. Rows K1 to K6 are the cases found by running the landed cells of f696e49 on the
+netlists that ``signoff extract`` writes, as filed in the issue *Repair: handshake keepers and the locked
+specification*. The design was changed for every one of them.
 
 Where a test or run does not exist yet, its row says so and gives the key of its entry in ``signoff/pending``.
 
@@ -173,12 +175,9 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        (worst push-out of the evaluate delay 19.2%, 20.6% with mismatch, sf 1.08 V -40 C), the precharge PMOS
        always wins (9.1%, 10.4% with mismatch, fs 1.08 V -40 C) and the C-element stacks overwrite the
        keeper at every point (fall push-out up to 42.3%, 44.5% with mismatch, fs 1.08 V -40 C). On the
-       extracted netlists the contention rows hold for gu_dcvsl_xor2, gu_tgedcvsl_xor2 and gu_ac2p_x1, and
-       miss for the C-element fall of gu_c2_x1 (38.8%), listed as ``gudrel:spec:contention_c2_fall``. A keeper
-       NMOS that the inputs switch off gave 12.7% on its schematic, and has no layout yet. gu_cd2_x1 missed its
-       fall (58.5%) and rise (30.4%) with a plain keeper. Its keeper is now switched off by the inputs on both
-       sides, and it holds every contention row at every point of the five corners (worst 21.2% on the rise
-       and 21.6% on the fall). Still open: ``sow:spec:contention`` (ff and mismatch),
+       extracted netlists the contention rows hold for gu_dcvsl_xor2, gu_tgedcvsl_xor2 and gu_ac2p_x1. The
+       C-element misses of gu_c2_x1 and gu_cd2_x1 with plain keepers are rows K1 to K3, and both cells now
+       have keepers that the inputs switch off. Still open: ``sow:spec:contention`` (mismatch samples),
        ``sow:spec:edcvsl_race``, ``sow:spec:charge_sharing``.
    * - S2
      - DONE_i+1 can be read as the detector on stage i+1's inputs, which are stage i's own outputs. Stage 4
@@ -283,3 +282,70 @@ Where a test or run does not exist yet, its row says so and gives the key of its
      - ``tests/cases/tb_gu_dcvsl_xor2.v`` plays each illegal pair on a fresh evaluation and after a valid
        result (551 checks), and ``tests/test_verilog.py`` has two faults that ignore the illegal pair or
        release the x, which the bench must find.
+   * - K1
+     - Q fall of gu_c2_x1 with A last at the light load, fs 1.08 V -40 C: the plain weak keeper on qn pushed
+       the fall out by 38.8% over the keeper-less twin, against the 30% of ``contention_c2_fall`` (31.5% at
+       ff 1.08 V -40 C).
+     - serious
+     - The keeper is switched off by the inputs that overturn it. Each side is two paths from qn to its rail,
+       a device on Q at qn in series with a device on A or on B, all at W 0.15 um and L 0.13 um, so the last
+       input to change cuts the keeper that its stack must overwrite, and every hold state keeps one path on.
+       The cell grows from 8 to 9 sites (14.515 to 16.330 um2).
+     - The four ``contention_c2`` rows at all five corners, 1.08 and 1.32 V, -40 and 125 C (``signoff run``
+       on 9eb66ff): worst fall push-out 6.06% (ss 1.08 V 125 C), rise 5.70% (fs 1.08 V 125 C). Row
+       ``hold_c2`` (100 us in each keeper state at 125 C, inputs from kit inverters, ``doc/hold.md``): worst
+       0.0016% of VDD, against 0.0018% before.
+   * - K2
+     - DONE fall of gu_cd2_x1, fs 1.08 V -40 C: 58.5% push-out over the keeper-less twin, and over 30% at all
+       points of ``contention_cd2_fall``. A four-high PMOS stack cannot outrun a plain keeper NMOS.
+     - serious
+     - MNK on DONE sits over four NMOS footers on A, A_N, B and B_N in parallel, so the keeper pull-down is off
+       once every rail is at spacer, which is when the PMOS stack must raise qn.
+     - ``contention_cd2_fall`` at all five corners (same run): worst 21.55% (fs 1.32 V 125 C). Row
+       ``hold_cd2``: worst 0.0017% of VDD, against 0.0037% before.
+   * - K3
+     - DONE rise of gu_cd2_x1, fs 1.32 V 125 C: 30.4% push-out (30.9% at ff 1.32 V 125 C, de9e2c6).
+     - moderate
+     - MPK on DONE sits over two PMOS pairs in parallel, A in series with A_N and B in series with B_N, so the
+       keeper pull-up is off once both bits are valid. The cell grows from 14 to 18 sites (25.402 to
+       32.659 um2), most of it in the break that the B pair and its keeper columns need in both rows.
+     - ``contention_cd2_rise`` at all five corners (same run): worst 21.22% (sf 1.32 V 125 C).
+   * - K4
+     - gu_c2_x1 at sizes other than its CDL's: M1.b with MN1 and MN2 at 0.74 um, no on-track Via1 landing on
+       Q with every device at 0.15 um, and a channel check that let MPO reach 1.15 um, which left 0.34 um of
+       channel where 0.39 um is needed (M1.b).
+     - moderate
+     - The cell is redrawn for the new keeper with the channel limit at 0.39 um, and its pin search covers the
+       narrow sizes.
+     - ``make variants`` (CI step ``variants``) builds ``gu_c2_x1_wide_stack``, ``gu_c2_x1_narrow`` and
+       ``gu_c2_x1_channel`` (MPO 1.13 um, at the limit) under their own names with resized CDLs, and
+       ``signoff/variants.toml`` runs drc, lvs and lef on them. A test in ``tests/test_build.py`` refuses a
+       grid step past the channel limit.
+   * - K5
+     - ``join_gates`` drew the joining poly at the NMOS gate's length, which adds a PMOS where the two lengths
+       differ, and ``Matrix`` rounded the centre of a gate an odd number of 5 nm steps long into its
+       neighbour. Probes of the fix found Gat.b notches where a strap or contact meets a joining line beside a
+       longer gate, and a precharge contact within Gat_b of a longer keeper gate.
+     - moderate
+     - ``join_gates`` keeps the shorter gate's length, every gate is placed inside its column, contacts of one
+       net beside gates of different lengths share a column, and ``fill_notches`` fills the gap beside a
+       longer gate wherever a contact or strap meets a joining line. The rail core refuses a weak keeper
+       shorter than about 0.34 um, whose contact would come within M1_b of the rail column.
+     - Variants in ``make variants``: ``gu_dcvsl_xor2_long_weak_n``, ``_odd_tree``, ``_long_sense_n``,
+       ``_long_cross_n``, ``_long_weak_p``, ``_wide_keeper_p``, ``gu_tgedcvsl_xor2_long_inverter_n``,
+       ``gu_ac2p_x1_odd``, ``gu_c2_x1_odd`` and ``gu_cd2_x1_odd``, with unit tests of the primitives in
+       ``tests/test_build.py``. The first two dcvsl variants and the ac2p one failed drc or lvs on f696e49's
+       code, and the next five on the code with the first fix (54f5b3f). The two C-element variants were
+       added after both fixes and were not run on older code. The five cells at their CDL sizes are unchanged
+       by the fixes (XOR of every layer).
+   * - K6
+     - The spec rows ran at tt, ss, sf and fs only. ff is where the floating TG node and the 125 C leakage
+       peak, so a row could pass without ever running there.
+     - serious
+     - The specification's part of the sign-off configuration (kind, kit, corners and the 33 spec rows) is
+       locked and includes an ff corner (1.32 V, -40 C) for the spec rows and logic. Each row keeps its own
+       supply and temperature points there.
+     - ``signoff run`` on 9eb66ff: every locked binding row holds at ff. The ff worst cases are
+       ``spacer_low`` 8.71% (1.32 V 125 C), ``contention_cd2_rise`` 20.21% and ``stall_current`` 110 nA
+       (1.32 V 125 C). The stretch row ``charge_sharing_dip`` misses there too, at 11.72%
+       (``sow:spec:charge_sharing_dip``). No fast Liberty yet (``sow:corner:fast``).

@@ -49,7 +49,7 @@ still failing is listed, with its reason, in `signoff/pending`. The configuratio
 | gu_dcvsl_xor2 | Dy-DCVSL XOR2 and XNOR2 | drawn |
 | gu_tgedcvsl_xor2 | TG-EDCVSL XOR2 and XNOR2 | drawn |
 | gu_ac2p_x1 | asymmetric C-element (A common, P plus-only) | drawn |
-| gu_cd2_x1 | two-bit dual-rail completion detector | drawn |
+| gu_cd2_x1 | two-bit dual-rail completion detector with a keeper that the inputs switch off | drawn |
 | gu_edcvsl_xor2 | EDCVSL XOR2 | not drawn yet |
 | gu_tgedcvsl_and2 | TG-EDCVSL AND2 | not drawn yet |
 | gu_tgedcvsl_xor3 | TG-EDCVSL XOR3 | not drawn yet |

@@ -32,3 +32,5 @@ Every corner at 1.08 and 1.32 V and 125 C, 30 runs of `signoff sim signoff/gudre
 | hold_cd2 | 0.0037% | slow 1.08 V, code 10, B first, A 1, B spacer, DONE high | 0.30% | ff 1.08 V, code 00, A first, A 0, B spacer, DONE low | 8.0 to 9.5 s |
 
 The times are wall times of one `signoff sim` call with three benches running at once. All three rows pass at every point, with a margin of more than three orders of magnitude on the output.
+
+With the input-gated keepers of gu_c2_x1 and gu_cd2_x1 (`signoff run signoff/gudrel.toml` on 9eb66ff, every corner at 1.08 and 1.32 V, 125 C), the worst `hold_pct` is 0.0016% for gu_c2_x1, 0.0018% for gu_ac2p_x1 and 0.0017% for gu_cd2_x1, all at ff 1.08 V. The worst `hold_qn_pct` is 0.012%, 0.22% and 0.023% (gu_cd2_x1 at slow 1.08 V).

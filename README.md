@@ -39,7 +39,10 @@ The list of cells is the `CELLS` variable at the top of the Makefile.
 
 `signoff`, the machine's sign-off command, is a tool the project needs. It judges the views we build, and only its
 last line counts. The library is signed off only when that line is SIGNOFF PASS. SIGNOFF OPEN means that everything
-still failing is listed, with its reason, in `signoff/pending`. The configuration is `signoff/gudrel.toml`.
+still failing is listed, with its reason, in `signoff/pending`. The configuration is `signoff/gudrel.toml`. It
+includes `signoff/gudrel.limits.toml`, the specification's corners and spec rows, which is an equal copy of the
+locked file and is never edited here; `signoff run` compares the two. Rows for later cells and our own benches go
+in `signoff/gudrel.toml`. `signoff/variants.toml` is a second configuration, for `make variants` only.
 
 ## Cells
 

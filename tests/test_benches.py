@@ -9,6 +9,7 @@ import pytest
 
 from benches import charge_sharing, contention, simulation
 from benches.simulation import NS, BenchError, NoCrossing, Waves
+from netlists import kit_inverter, schematic_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -665,27 +666,6 @@ def test_completion_twin_keeps_the_input_gated_keeper_devices():
 
 # AGAINST A SECOND SIMULATION
 # The bench runs on the schematic with the kit's inverter here, since extraction comes later in CI.
-
-def kit_inverter():
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return re.search(r"(?ms)^\.subckt sg13g2_inv_1 .*?^\.ends", library.read_text())[0] + "\n"
-
-
-def schematic_netlist(cell, keeper_cut=None):
-    """The CDL as an ngspice subcircuit; keeper_cut names devices whose gates go to a supply."""
-    text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] == "M":
-            if keeper_cut and words[0] in keeper_cut:
-                words[2] = keeper_cut[words[0]]
-            words[0] = "X" + words[0]
-        if keeper_cut and words and words[0] == ".SUBCKT":
-            words[1] += "_twin"
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n"
-
 
 @pytest.fixture
 def kit_point(tmp_path, monkeypatch):

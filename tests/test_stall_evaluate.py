@@ -9,6 +9,7 @@ import pytest
 
 from benches import contention, evaluate, simulation, stall
 from benches.simulation import NS, RAMP, BenchError, Waves
+from netlists import kit_inverter, schematic_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -377,21 +378,6 @@ def test_mains_fail_outside_signoff_or_on_a_wrong_cell(monkeypatch, capsys, modu
 
 # AGAINST A SECOND SIMULATION
 # These run on the schematics with the kit's own inverter, since extraction comes later in CI.
-
-def kit_inverter():
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return re.search(r"(?ms)^\.subckt sg13g2_inv_1 .*?^\.ends", library.read_text())[0] + "\n"
-
-
-def schematic_netlist(cell):
-    lines = []
-    for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] == "M":
-            words[0] = "X" + words[0]
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n"
-
 
 @pytest.fixture
 def kit_point(tmp_path, monkeypatch):

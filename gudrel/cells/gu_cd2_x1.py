@@ -4,7 +4,7 @@ from gudrel.cells.gu_ac2p_x1 import (CONTACT_CAP, HALF_WIRE, M1_SPACE, align_inp
                                      contact_x, diffusion_contact, output_pin_span, pin_limits, pin_span, sized,
                                      spacing, trial, widen)
 from gudrel.primitives import (CONTACTED_ACTIV, EDGE_ACTIV, GRID, N_BOTTOM, P_TOP, Column, LayoutError, Matrix,
-                               Node, frame, snap)
+                               Node, frame, midpoint, snap)
 from gudrel.rules import RULES
 
 NAME = "gu_cd2_x1"
@@ -134,7 +134,7 @@ def fit(cols):
             continue
         gates = geometry["gates"]
         x_out = contact_x(geometry, "DONE", "n")
-        x_gate = snap((gates[output][0] + gates[output][1]) / 2)
+        x_gate = midpoint(gates[output][0], gates[output][1])
         short = max(x_gate + 2 * HALF_WIRE + M1_SPACE - x_out, 0.0)
         if short > 1e-9:
             out.pad = snap(out.pad + short)

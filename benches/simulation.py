@@ -138,14 +138,18 @@ def cut_feedback(text, cell, held):
 # STIMULUS
 
 def pwl(name, node, edges, start=0):
-    """A ramp source from (time, level) edges, each level 0 or 1 of the supply."""
+    """A ramp source from (time, level) edges, each level 0 or 1 of the supply. An edge may add its own
+    ramp length as (time, level, ramp)."""
     points, level = [(0.0, start)], start
-    for moment, target in sorted(edges):
+    for moment, target, *ramp in sorted(edges):
         if target == level:
             continue
+        length = ramp[0] if ramp else RAMP
+        if length <= 0:
+            raise BenchError(f"the edge of {node} at {moment * 1e9:.3f} ns has no ramp")
         if moment <= points[-1][0]:
             raise BenchError(f"edges of {node} overlap at {moment * 1e9:.3f} ns")
-        points += [(moment, level), (moment + RAMP, target)]
+        points += [(moment, level), (moment + length, target)]
         level = target
     text = " ".join(f"{moment * 1e9:.4f}n {'{vdd}' if value else '0'}" for moment, value in points)
     return f"V{name} {node} 0 PWL({text})"

@@ -304,6 +304,15 @@ def test_pwl_ramps_and_refuses_overlaps():
         simulation.pwl("A", "a", [(1 * NS, 1), (1.02 * NS, 0)])
 
 
+def test_pwl_takes_an_edge_with_its_own_ramp():
+    line = simulation.pwl("A", "a", [(1 * NS, 1, 0.2 * NS), (3 * NS, 0)])
+    assert line == "VA a 0 PWL(0.0000n 0 1.0000n 0 1.2000n {vdd} 3.0000n {vdd} 3.0500n 0)"
+    with pytest.raises(BenchError):
+        simulation.pwl("A", "a", [(1 * NS, 1, 0.2 * NS), (1.1 * NS, 0)])
+    with pytest.raises(BenchError):
+        simulation.pwl("A", "a", [(1 * NS, 1, 0.0)])
+
+
 def test_charge_sharing_covers_every_late_transition_in_every_order():
     plan = charge_sharing.cycles()
     steps = {(plan[index - 1][0], *step) for index, step in enumerate(plan) if index}

@@ -129,22 +129,60 @@ def codes_with(pin):
     return [code for code in (("A", "B"), ("A", "B_N"), ("A_N", "B"), ("A_N", "B_N")) if pin in code]
 
 
-def setup_trial(cell, pin, code, offset, pre_slew, data_slew, folder):
-    """Data pin rising offset ns ahead of PRE's 50% point; (delay, glitch, rail end) or None if the rail never falls."""
-    pre_middle = 3.0
-    data_middle = pre_middle - offset
-    stop = max(pre_middle + ramp(pre_slew) / 2, data_middle + ramp(data_slew) / 2) + SETTLE_NS
-    sources = {}
-    for name in ("A", "A_N", "B", "B_N"):
-        if name == pin:
-            start = data_middle - ramp(data_slew) / 2
-            sources[name] = f"pwl(0 0 {start:.5f}n 0 {start + ramp(data_slew):.5f}n {VDD:g})"
-        else:
-            sources[name] = f"dc {VDD if name in code else 0:g}"
+# A previous token 11 or 10 is evaluated and returns to spacer, one pair first, before the trial's code
+# arrives. Its edges take 50 ps, and the trial's window opens at WINDOW_NS.
+HISTORY_RAMP_NS = 0.05 / SLEW_SHARE
+HISTORY_NS = {"pre_rise": 0.5, "first": 1.5, "second": 2.0, "pre_fall": 2.5, "other_arrives": 3.5}
+WINDOW_NS = 4.0
+PRE_MIDDLE_NS = 6.5
+
+
+def pair_of(pin):
+    return ("A", "A_N") if pin in ("A", "A_N") else ("B", "B_N")
+
+
+def flipped(code, pin):
+    pair = pair_of(pin)
+    return tuple(pair[1 - pair.index(name)] if name in pair else name for name in code)
+
+
+def history_waves(pin, code, previous, first, offset, pre_slew, data_slew):
+    """PWL points of every input: the previous code evaluated, its pairs back to spacer with first's pair
+    leading, PRE low, the other pair at its new code, then the pin and PRE of the trial."""
+    own = pair_of(pin)
+    other = ("B", "B_N") if own == ("A", "A_N") else ("A", "A_N")
+    leading, trailing = (own, other) if first == "own" else (other, own)
+    edges = {name: [] for name in ("PRE", "A", "A_N", "B", "B_N")}
+    edges["PRE"] += [(HISTORY_NS["pre_rise"], 1, HISTORY_RAMP_NS), (HISTORY_NS["pre_fall"], 0, HISTORY_RAMP_NS)]
+    for pair, moment in ((leading, HISTORY_NS["first"]), (trailing, HISTORY_NS["second"])):
+        edges.update({name: [(moment, 0, HISTORY_RAMP_NS)] for name in pair if name in previous})
+    edges.update({name: edges[name] + [(HISTORY_NS["other_arrives"], 1, HISTORY_RAMP_NS)]
+                  for name in other if name in code})
+    edges["PRE"].append((PRE_MIDDLE_NS - ramp(pre_slew) / 2, 1, ramp(pre_slew)))
+    edges[pin].append((PRE_MIDDLE_NS - offset - ramp(data_slew) / 2, 1, ramp(data_slew)))
+    waves = {}
+    for name, moves in edges.items():
+        level = 1 if name in previous else 0
+        points = [(0.0, level)]
+        for start, target, length in sorted(moves):
+            assert target != level and start > points[-1][0], f"{name}: edge at {start} ns does not follow"
+            points += [(start, level), (start + length, target)]
+            level = target
+        waves[name] = "pwl(" + " ".join(f"{moment:.5f}n {VDD * value:g}" for moment, value in points) + ")"
+    return waves
+
+
+def setup_trial(cell, pin, code, offset, pre_slew, data_slew, folder, history):
+    """Data pin rising offset ns ahead of PRE's 50% point after a previous token; (delay, glitch, rail end)
+    or None if the rail never falls."""
+    previous, first = history
+    data_middle = PRE_MIDDLE_NS - offset
+    assert data_middle - ramp(data_slew) / 2 > WINDOW_NS, "the data edge would fall inside the history"
+    stop = max(PRE_MIDDLE_NS + ramp(pre_slew) / 2, data_middle + ramp(data_slew) / 2) + SETTLE_NS
+    sources = history_waves(pin, code, previous, first, offset, pre_slew, data_slew)
     falling, staying = rails(code)
-    start = pre_middle - ramp(pre_slew) / 2
     figures = simulate("setup.sp", folder, cell=cell, rail=falling, stay=staying, stop=f"{stop:.5f}",
-                       pre_start=f"{start:.5f}", pre_end=f"{start + ramp(pre_slew):.5f}", **sources)
+                       window=f"{WINDOW_NS:.5f}", **sources)
     start_level, peak, rail_end = wanted(figures, "glitch_start", "glitch_peak", "rail_end")
     if "delay" not in figures:
         return None
@@ -158,26 +196,35 @@ def passes(trial, reference):
     return delay <= (1 + PUSHOUT) * reference[0] and glitch <= reference[1] + GLITCH_MARGIN and rail_end <= 0.1
 
 
+def histories(pin, code):
+    """The previous token of the same code with the other pair leaving first, which leaves a TG-EDCVSL's f
+    and fn low, and the code with pin's bit inverted with the pin's pair leaving first, which leaves them
+    holding the opposite code."""
+    return [(code, "other"), (flipped(code, pin), "own")]
+
+
 def setup_check(typ, cell, pin, pre_slew, data_slew, folder):
     comment = typ.value("comment", "")
     assert all(part in comment for part in CRITERION), f"the library states another setup criterion: {comment!r}"
     setup = at(timing(typ, cell, pin, "PRE", "setup_rising").child("rise_constraint").table, pre_slew, data_slew)
     late = setup - max(0.3 * abs(setup), 0.04)
-    runs = [(code, offset) for code in codes_with(pin) for offset in (REFERENCE_SETUP_NS, setup + 0.015, late)]
+    runs = [(code, history, offset) for code in codes_with(pin) for history in histories(pin, code)
+            for offset in (REFERENCE_SETUP_NS, setup + 0.015, late)]
 
     def run(number):
-        code, offset = runs[number]
-        return setup_trial(cell, pin, code, offset, pre_slew, data_slew, folder / f"run_{number}")
+        code, history, offset = runs[number]
+        return setup_trial(cell, pin, code, offset, pre_slew, data_slew, folder / f"run_{number}", history)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(run, range(len(runs))))
     found = dict(zip(runs, results))
     early_pass, late_pass = [], []
     for code in codes_with(pin):
-        reference = found[(code, REFERENCE_SETUP_NS)]
-        assert reference is not None, f"{cell} {'/'.join(code)}: the reference rail never falls"
-        early_pass.append(passes(found[(code, setup + 0.015)], reference))
-        late_pass.append(passes(found[(code, late)], reference))
+        for history in histories(pin, code):
+            reference = found[(code, history, REFERENCE_SETUP_NS)]
+            assert reference is not None, f"{cell} {'/'.join(code)} after {history}: the reference rail never falls"
+            early_pass.append(passes(found[(code, history, setup + 0.015)], reference))
+            late_pass.append(passes(found[(code, history, late)], reference))
     return setup, found, early_pass, late_pass
 
 
@@ -187,10 +234,25 @@ def test_setup_of_b_at_slow_pre_and_sharp_data_tgedcvsl(typ, tmp_path):
     assert not all(late), f"setup {setup:.4f} ns: data {max(0.3 * abs(setup), 0.04) * 1e3:.0f} ps later passes"
 
 
+def test_setup_of_a_at_the_centre_tgedcvsl(typ, tmp_path):
+    setup, found, early, late = setup_check(typ, "gu_tgedcvsl_xor2", "A", 0.08, 0.08, tmp_path)
+    assert all(early), f"setup {setup:.4f} ns: data 15 ps earlier fails in {found}"
+    assert not all(late), f"setup {setup:.4f} ns: data {max(0.3 * abs(setup), 0.04) * 1e3:.0f} ps later passes"
+
+
 def test_setup_of_a_at_sharp_pre_and_slow_data_dcvsl(typ, tmp_path):
     setup, found, early, late = setup_check(typ, "gu_dcvsl_xor2", "A", 0.01, 0.5, tmp_path)
     assert all(early), f"setup {setup:.4f} ns: data 15 ps earlier fails in {found}"
     assert not all(late), f"setup {setup:.4f} ns: data {max(0.3 * abs(setup), 0.04) * 1e3:.0f} ps later passes"
+
+
+def test_history_waves_of_a_pin_pair_first_history():
+    waves = history_waves("A", ("A", "B"), ("A_N", "B"), "own", 0.05, 0.08, 0.08)
+    ramp_end = HISTORY_NS["first"] + HISTORY_RAMP_NS
+    assert waves["A_N"].startswith(f"pwl(0.00000n 1.2 {HISTORY_NS['first']:.5f}n 1.2 {ramp_end:.5f}n 0)")
+    assert waves["B"].startswith(f"pwl(0.00000n 1.2 {HISTORY_NS['second']:.5f}n 1.2")
+    assert f"{HISTORY_NS['other_arrives']:.5f}n 0 " in waves["B"] and waves["B_N"] == "pwl(0.00000n 0)"
+    assert waves["A"].endswith(" 1.2)") and waves["PRE"].count(" 1.2") == 3
 
 
 # DELAY AND SLEW OFF THE CENTRE

@@ -1,4 +1,4 @@
-* Setup trial of one code of a dual-rail XOR2 against PRE rising, each rail loaded by a kit inverter and 1 fF
+* Setup trial of one code of a dual-rail XOR2 against PRE rising after a previous token, each rail loaded by a kit inverter and 1 fF
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 25
 .include ${extracted}/${cell}.spice
@@ -6,7 +6,7 @@
 
 * SUPPLY AND INPUTS
 vvdd vdd 0 1.2
-vpre pre 0 pwl(0 0 ${pre_start}n 0 ${pre_end}n 1.2)
+vpre pre 0 ${PRE}
 va a 0 ${A}
 va_n a_n 0 ${A_N}
 vb b 0 ${B}
@@ -22,9 +22,9 @@ cy_n y_n 0 1f
 .option method=gear reltol=1e-4
 .tran 1p ${end}n 0 5p
 
-* FALLING RAIL FROM PRE AND GLITCH ON THE STAYING RAIL
-.meas tran delay trig v(pre) val=0.6 rise=1 targ v(${rail}) val=0.6 fall=1
+* FALLING RAIL FROM THE SECOND PRE EDGE AND GLITCH ON THE STAYING RAIL
+.meas tran delay trig v(pre) val=0.6 td=${window}n rise=1 targ v(${rail}) val=0.6 td=${window}n fall=1
 .meas tran rail_end find v(${rail}) at=${stop}n
-.meas tran glitch_start find v(inv_${stay}) at=10p
-.meas tran glitch_peak max v(inv_${stay}) from=10p to=${stop}n
+.meas tran glitch_start find v(inv_${stay}) at=${window}n
+.meas tran glitch_peak max v(inv_${stay}) from=${window}n to=${stop}n
 .end

@@ -349,3 +349,9 @@ Where a test or run does not exist yet, its row says so and gives the key of its
        ``spacer_low`` 8.71% (1.32 V 125 C), ``contention_cd2_rise`` 20.21% and ``stall_current`` 110 nA
        (1.32 V 125 C). The stretch row ``charge_sharing_dip`` misses there too, at 11.72%
        (``sow:spec:charge_sharing_dip``). No fast Liberty yet (``sow:corner:fast``).
+   * - L1
+     - Setup of A and A_N of gu_tgedcvsl_xor2 came from DC starts. After a previous token the rail fell 40%
+       late.
+     - serious
+     - Trials start after previous tokens, both return orders, stalled or not.
+     - Rows ``setup_history_pushout`` and ``setup_history_glitch``.

@@ -476,7 +476,9 @@ def page(name, libraries, lef_folder, extracted, cells_folder, kit_figures, kit_
                   "", f"Source: the centre of each constraint table in {liberty_source}, where PRE and the data "
                       f"pin both have a slew of {pre_slew:g} ns." if pre_slew == data_slew else
                       f"Source: the centre of each constraint table in {liberty_source} (PRE slew {pre_slew:g} ns, "
-                      f"data slew {data_slew:g} ns)."]
+                      f"data slew {data_slew:g} ns).",
+                  f"Each trial starts 2 ns or {spec.HISTORY_STALL_NS / 1e3:g} us after the gate has evaluated a "
+                  "previous token and returned to spacer, with either pair first."]
         if any(found[0] <= spec.CONSTRAINT_FLOOR_NS for corner_checks in checks for found in corner_checks.values()):
             lines.append(f"A value of {spec.CONSTRAINT_FLOOR_NS:g} ns is the least offset that the characteriser "
                          "tries, so the pin passed there and the true bound lies lower.")

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import shutil
@@ -10,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from gudrel import liberty
+from gudrel.char import constraint, spec
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "crosscheck"
@@ -244,6 +246,31 @@ def test_setup_of_a_at_sharp_pre_and_slow_data_dcvsl(typ, tmp_path):
     setup, found, early, late = setup_check(typ, "gu_dcvsl_xor2", "A", 0.01, 0.5, tmp_path)
     assert all(early), f"setup {setup:.4f} ns: data 15 ps earlier fails in {found}"
     assert not all(late), f"setup {setup:.4f} ns: data {max(0.3 * abs(setup), 0.04) * 1e3:.0f} ps later passes"
+
+
+def test_a_trial_from_its_history_state_matches_the_history_run_inline(tmp_path):
+    """The characteriser starts a trial from an operating point that holds the nets its history left; the
+    deck here runs the same previous token in the trial's own transient."""
+    cell = spec.cell("gu_tgedcvsl_xor2")
+    item = next(item for item in cell.constraints if (item.kind, item.pin) == ("setup", "A"))
+    case = next(case for case in item.cases if case.history.name == "after_a_n_b_own_first" and case.stall == 0)
+    single = dataclasses.replace(item, cases=(case,))
+    inverter = (EXTRACTED / "sg13g2_inv_1.spice", "sg13g2_inv_1")
+    sessions, suffixes = constraint.case_sessions(cell, spec.CORNERS["typ"], EXTRACTED / f"{cell.name}.spice",
+                                                  inverter, single, tmp_path / "char")
+    try:
+        started = {offset: constraint.trial(sessions[0], cell, spec.CORNERS["typ"], single, case, suffixes[0], offset,
+                                            0.08, 0.08, tmp_path / "char" / f"trial_{index}.txt")
+                   for index, offset in enumerate((REFERENCE_SETUP_NS, 0.05))}
+    finally:
+        sessions[0].close()
+    for index, offset in enumerate((REFERENCE_SETUP_NS, 0.05)):
+        inline = setup_trial(cell.name, "A", ("A", "B"), offset, 0.08, 0.08, tmp_path / f"inline_{index}",
+                             (("A_N", "B"), "own"))
+        assert inline is not None, f"the inline run at {offset} ns never falls"
+        delay = started[offset][0] * 1e9
+        assert delay == pytest.approx(inline[0], rel=0.02), f"at {offset} ns: {delay:.4f} against {inline[0]:.4f} ns"
+    assert started[0.05][0] > 1.2 * started[REFERENCE_SETUP_NS][0], "the opposite code left by the history is gone"
 
 
 def test_history_waves_of_a_pin_pair_first_history():

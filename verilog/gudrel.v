@@ -129,10 +129,10 @@ module gu_dcvsl_xor2 (PRE, A, A_N, B, B_N, Y, Y_N);
     (B_N => Y_N) = (0.214271, 0.214271);
     (PRE => Y) = (0.151616, 0.240507);
     (PRE => Y_N) = (0.15087, 0.239039);
-    $setup(posedge A, posedge PRE, 0.289375);
-    $setup(posedge A_N, posedge PRE, 0.289375);
-    $setup(posedge B, posedge PRE, 0.30375);
-    $setup(posedge B_N, posedge PRE, 0.310664);
+    $setup(posedge A, posedge PRE, 0.296348);
+    $setup(posedge A_N, posedge PRE, 0.296348);
+    $setup(posedge B, posedge PRE, 0.302132);
+    $setup(posedge B_N, posedge PRE, 0.309296);
   endspecify
 
 endmodule
@@ -238,14 +238,14 @@ module gu_tgedcvsl_xor2 (PRE, A, A_N, B, B_N, Y, Y_N);
   specify
     (PRE => Y) = (0.137247, 0.149774);
     (PRE => Y_N) = (0.137506, 0.150513);
-    $setup(posedge A, posedge PRE, 0.152422);
+    $setup(posedge A, posedge PRE, 0.210547);
     $hold(posedge PRE, negedge A, -0.105801);
-    $setup(posedge A_N, posedge PRE, 0.146797);
+    $setup(posedge A_N, posedge PRE, 0.210547);
     $hold(posedge PRE, negedge A_N, -0.105801);
-    $setup(posedge B, posedge PRE, 0.354813);
-    $hold(posedge PRE, negedge B, 0.385792);
-    $setup(posedge B_N, posedge PRE, 0.3549);
-    $hold(posedge PRE, negedge B_N, 0.385792);
+    $setup(posedge B, posedge PRE, 0.359576);
+    $hold(posedge PRE, negedge B, 0.383861);
+    $setup(posedge B_N, posedge PRE, 0.359059);
+    $hold(posedge PRE, negedge B_N, 0.385922);
   endspecify
 
 endmodule

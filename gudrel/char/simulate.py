@@ -39,11 +39,49 @@ def node(name):
     return name.lower()
 
 
-def deck(cell, corner, netlist, outputs, load, inverter=None, options=OPTIONS, copies=("",)):
+def inner_nodes(netlist, cell):
+    """Nets of a cell's .subckt that are no port, in order of first use."""
+    text = Path(netlist).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)]
+    if len(starts) != 1:
+        raise SimulationError(f"{netlist} holds {len(starts)} definitions of {cell}, not one")
+    ports = {name.lower() for name in lines[starts[0]].split()[2:]}
+    found = []
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            return found
+        kind = fields[0][0].lower()
+        if kind == "x":
+            named = [index for index, field in enumerate(fields) if "=" in field]
+            nets = fields[1:(named[0] if named else len(fields)) - 1]
+        elif kind in "crl":
+            nets = fields[1:3]
+        elif kind == "m":
+            nets = fields[1:5]
+        else:
+            raise SimulationError(f"{netlist}: no nets known for the element {fields[0]}")
+        for net in nets:
+            if net.lower() not in ports and net.lower() not in found:
+                found.append(net.lower())
+    raise SimulationError(f"{netlist}: .subckt {cell} has no .ends")
+
+
+def deck(cell, corner, netlist, outputs, load, inverter=None, options=OPTIONS, copies=("",), initial=None):
     """A deck that holds the cell, a source on every input and a load on every output.
 
     With inverter = (netlist, cell), every output also drives that inverter, as a rail in a block does.
-    Each entry of copies is the suffix of one more instance with its own sources and loads.
+    Each entry of copies is the suffix of one more instance with its own sources and loads. initial maps
+    node names of the deck to volts that every operating point holds them at before a transient.
     """
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -74,6 +112,8 @@ def deck(cell, corner, netlist, outputs, load, inverter=None, options=OPTIONS, c
                 inverter_ports = {"A": rail, "Y": f"inv_{rail}", "VDD": "vdd", "VSS": "vss"}
                 order = ports(inverter[0], inverter[1])
                 lines.append(f"xinv_{rail} {' '.join(inverter_ports[name] for name in order)} {inverter[1]}")
+    if initial:
+        lines += [f".ic v({name})={volts:.6g}" for name, volts in initial.items()]
     lines += [options, ".end", ""]
     return "\n".join(lines)
 

@@ -29,6 +29,9 @@ CONSTRAINT_FLOOR_NS = -0.3            # least offset tried; a pin that passes th
 SEEDED_SPAN_NS = 0.015                # bracket around the seed from the neighbouring points
 RESOLUTION_NS = 0.01
 CONSTRAINT_SETTLE_NS = 0.6
+# A trial starts either 2 ns after its history's last edge or after this stall, as long as the retention
+# rows' stall, over which floating nets drift by leakage.
+HISTORY_STALL_NS = 100000.0
 
 
 @dataclass(frozen=True)
@@ -86,11 +89,13 @@ class Case:
     code: dict                        # every input's level once the pin has arrived, PRE low
     rail: str                         # the output that falls on this code
     stay: str                         # the output that must stay high
+    history: Vector = None            # the previous token, up to the trial's first edge
+    stall: float = 0.0                # ns that the history's last levels hold before the trial
 
 
 @dataclass(frozen=True)
 class Constraint:
-    """Setup or hold of one data pin to PRE rising, over every code that holds the pin.
+    """Setup or hold of one data pin to PRE rising, over every code that holds the pin and every history.
 
     For a setup the pin rises the trial offset before PRE rises; for a hold it falls the offset after.
     Each case is simulated in its own instance of the same run, and a trial passes only if all pass.
@@ -218,6 +223,50 @@ def partner(pin):
     return pin[:-2] if pin.endswith("_N") else pin + "_N"
 
 
+def flipped(code, pin):
+    """The code with the bit of pin's pair inverted."""
+    return tuple(partner(name) if name in (pin, partner(pin)) else name for name in code)
+
+
+def token_history(inputs, kind, pin, code, previous, first):
+    """A previous token up to the first edge of a trial of code.
+
+    The previous code is evaluated, its pairs return to spacer with the pair of first leading, and PRE
+    falls. Then the other pair takes its new code, and for a hold the pin's pair follows. In a TG-EDCVSL
+    gate the A pair's return leaves f and fn floating at what they held, and the B pair's return with A
+    still valid pulls both low, so the two orders leave different charge for the trial's first edge.
+    """
+    own = (pin, partner(pin))
+    other = tuple(name for name in DATA if name not in own)
+    second = other if first == own else own
+    steps = [Step({"PRE": 1})]
+    steps += [Step({name: 0 for name in pair if name in previous}) for pair in (first, second)]
+    steps.append(Step({"PRE": 0}))
+    arriving = (other, own) if kind == "hold" else (other,)
+    steps += [Step({name: 1 for name in pair if name in code}) for pair in arriving]
+    leader = "own" if first == own else "other"
+    name = f"after_{'_'.join(previous).lower()}_{leader}_first"
+    return Vector(name, levels(inputs, previous), tuple(steps))
+
+
+def constraint_cases(inputs, kind, pin):
+    """Every code that holds pin, each after a previous token of the same code and of the code with pin's
+    bit inverted, returning with either pair first, and with or without a stall before the trial."""
+    own = (pin, partner(pin))
+    other = tuple(name for name in DATA if name not in own)
+    cases = []
+    for code in CODES:
+        if pin not in code:
+            continue
+        rail = falling_rail(code)
+        for previous in (code, flipped(code, pin)):
+            for first in (own, other):
+                history = token_history(inputs, kind, pin, code, previous, first)
+                for stall in (0.0, HISTORY_STALL_NS):
+                    cases.append(Case(levels(inputs, code), rail, partner(rail), history, stall))
+    return tuple(cases)
+
+
 def dynamic_xor2(name, data_arcs, hold):
     inputs = ("PRE",) + DATA
     vectors = []
@@ -253,9 +302,7 @@ def dynamic_xor2(name, data_arcs, hold):
     kinds = ("setup", "hold") if hold else ("setup",)
     for kind in kinds:
         for pin in DATA:
-            cases = tuple(Case(levels(inputs, code), falling_rail(code), partner(falling_rail(code)))
-                          for code in CODES if pin in code)
-            constraints.append(Constraint(kind, pin, cases))
+            constraints.append(Constraint(kind, pin, constraint_cases(inputs, kind, pin)))
     functions = {"Y": "!(PRE & ((A & B) | (A_N & B_N)))", "Y_N": "!(PRE & ((A & B_N) | (A_N & B)))"}
     senses = {(pin, output): "negative_unate" for pin in inputs for output in ("Y", "Y_N")}
     return Cell(name, inputs, ("Y", "Y_N"), tuple(vectors), leakage, functions=functions, senses=senses,

@@ -45,7 +45,9 @@ def header(corner):
         f'  comment : "Setup and hold to PRE rising are taken with each rail driving an extracted sg13g2_inv_1 '
         f'and {load:g} fF. A trial passes when the glitch at the inverter on the rail that stays high is within '
         f'{spec.GLITCH_MARGIN * 100:g}% of VDD of a run with {spec.CONSTRAINT_REFERENCE_NS:g} ns of setup, and '
-        f'the falling rail is no more than {spec.PUSHOUT_LIMIT * 100:g}% slower.";',
+        f'the falling rail is no more than {spec.PUSHOUT_LIMIT * 100:g}% slower. Each trial starts 2 ns or '
+        f'{spec.HISTORY_STALL_NS / 1e3:g} us after a previous token, of the same code or with the pin\'s bit '
+        f'inverted, whose pairs returned to spacer in either order.";',
         "  delay_model : table_lookup;",
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',

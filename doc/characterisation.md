@@ -53,15 +53,48 @@ A trial puts each rail on an extracted sg13g2_inv_1 plus 1 fF, which the Liberty
 judged against a reference run whose data arrives 2 ns before PRE rises (for a hold, leaves 2 ns after it).
 A trial passes when the glitch at the inverter on the rail that stays high is within 5% of VDD of the
 reference's, and the falling rail's delay from PRE grows by at most 10%. A rail that does not fall in the
-window fails the trial. Every code that holds the pin is simulated in its own instance of the same run, and
-a trial passes only if every code passes.
+window fails the trial.
 
-The search runs between -0.3 ns and the reference's 2 ns. The first point is bisected over that whole range,
-and every later point starts from a bracket of ±15 ps around a seed from the points already found, which is
-widened threefold while it misses. The search stops at 10 ps, and the value is the passing end. A pin that
-passes even at -0.3 ns is given -0.3 ns. This happens for the hold of A and A_N of gu_tgedcvsl_xor2 at most
-points, because its local inverters turn every transmission gate off when the A pair returns to spacer, and
-f and fn then keep their charge.
+### How a trial starts
+
+In a pipeline a gate has always evaluated a token before its data arrives, and its inner nets hold what that
+token left. In gu_tgedcvsl_xor2 the local inverters turn every transmission gate off while the A pair is at
+spacer, so f and fn float. When the B pair returns first, with A still valid, both are pulled low. When the
+A pair returns first, they keep the previous code. An arriving A must then charge the net that has to rise
+through one NMOS before its inverter opens the PMOS. At the centre of the table at typ, the least setup of A
+that passes is 79 ps after the opposite code, against 32 ps from a DC operating point, where both nets sit
+near 1.1 V.
+
+Every trial therefore starts after a previous token. For each code that holds the pin, the starts are:
+
+- a previous token of the same code, or of the code with the pin's bit inverted;
+- its pairs returning to spacer with the pin's pair first, or the other pair first;
+- then PRE falling, the other pair taking its new code and, for a hold, the pin's pair following;
+- the trial 2 ns after that last edge, or after a stall of 100 us, over which the floating nets drift.
+
+That gives eight starts a code and 16 a pin. Both kinds bind somewhere. The setup of A of gu_tgedcvsl_xor2
+is set by the opposite code with the A pair first and no stall, and its B setups mostly by the stalled starts.
+
+The history of every start runs once per pin and corner, with 50 ps edges 2 ns apart, and the volts on the
+cell's inner nets and outputs are read at its end. Each start then has its own ngspice, whose operating
+point holds those nets at those volts (`.ic`), so the trial's first edge finds the charge that the history
+left. `tests/test_char_crosscheck.py` compares such a start with the same previous token run inline in the
+trial's transient (A of gu_tgedcvsl_xor2 at typ, the opposite code with the A pair first): the falling
+rail's delay must agree within 2%.
+
+### Search
+
+The search runs between -0.3 ns and the reference's 2 ns, and a trial passes only if every start passes.
+The first point is bisected over that whole range, and every later point starts from a bracket of ±15 ps
+around a seed from the points already found, which is widened threefold while it misses. The search stops
+at 10 ps, and the value is the passing end.
+
+The bisection runs on the start that failed last at the previous point. Every other start is then tried at
+the value found, and any that fails there joins the bisection, which goes on above that value. The value is
+therefore the one that a bisection over all 16 starts gives. A pin that passes even at
+-0.3 ns is given -0.3 ns. This happens for the hold of A and A_N of gu_tgedcvsl_xor2 at most points, because
+its local inverters turn every transmission gate off when the A pair returns to spacer, and f and fn then
+keep their charge.
 
 ## Runner
 

@@ -85,12 +85,13 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | Pin | Check to PRE rising | Data edge | typ (ns) | slow (ns) |
 |---|---|---|---|---|
-| A | setup | rise | -0.01063 | -0.01961 |
-| A_N | setup | rise | -0.01063 | -0.01961 |
-| B | setup | rise | -0.005 | -0.02148 |
-| B_N | setup | rise | -0.003125 | -0.02148 |
+| A | setup | rise | -0.003125 | -0.01211 |
+| A_N | setup | rise | -0.00125 | -0.01211 |
+| B | setup | rise | -0.006484 | -0.01547 |
+| B_N | setup | rise | 0.001016 | -0.01547 |
 
 Source: the centre of each constraint table in Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`, where PRE and the data pin both have a slew of 0.08 ns.
+Each trial starts 2 ns or 100 us after the gate has evaluated a previous token and returned to spacer, with either pair first.
 
 ## Leakage
 

@@ -68,16 +68,17 @@ Source: Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_
 
 | Pin | Check to PRE rising | Data edge | typ (ns) | slow (ns) |
 |---|---|---|---|---|
-| A | setup | rise | 0.03242 | 0.05039 |
+| A | setup | rise | 0.0793 | 0.1225 |
 | A | hold | fall | -0.3 | -0.3 |
-| A_N | setup | rise | 0.03242 | 0.05039 |
+| A_N | setup | rise | 0.0793 | 0.1225 |
 | A_N | hold | fall | -0.3 | -0.3 |
-| B | setup | rise | 0.05039 | 0.07133 |
-| B | hold | fall | 0.1358 | 0.2541 |
-| B_N | setup | rise | 0.05039 | 0.06984 |
-| B_N | hold | fall | 0.1358 | 0.2616 |
+| B | setup | rise | 0.04742 | 0.06688 |
+| B | hold | fall | 0.1418 | 0.2646 |
+| B_N | setup | rise | 0.04742 | 0.06539 |
+| B_N | hold | fall | 0.1433 | 0.2676 |
 
 Source: the centre of each constraint table in Liberty `lib/gudrel_typ_1p20V_25C.lib` (typ) and `lib/gudrel_slow_1p08V_125C.lib` (slow) from `make lib`, where PRE and the data pin both have a slew of 0.08 ns.
+Each trial starts 2 ns or 100 us after the gate has evaluated a previous token and returned to spacer, with either pair first.
 A value of -0.3 ns is the least offset that the characteriser tries, so the pin passed there and the true bound lies lower.
 
 ## Leakage

@@ -34,8 +34,10 @@ applies.
 | gu_dcvsl_xor2 | 12, and one for pin charges | PRE to the falling rail, both edges, for 4 codes; each data pin to its rail, fall |
 | gu_tgedcvsl_xor2 | 4, and one for pin charges | PRE to the falling rail, both edges, for 4 codes |
 
-The internal energy of an arc is the supply energy over its step, less the leakage of the state it ends in,
-and less C·VDD² of the load when the output rises. Pin capacitance is the charge that each edge of the pin
+The internal energy of an arc is the supply energy over its step, less VDD times the mean supply current over
+the last tenth of the step times the step's length, taken as the leakage of the state it ends in, and less
+C·VDD² of the load when the output rises. Where the cell is still settling then (gu_dcvsl_xor2 at slow), this
+leaves out part of the arc's energy. Pin capacitance is the charge that each edge of the pin
 draws at slew 0.08 ns and load 0.012 pF, over VDD, averaged over every vector that moves the pin. Leakage is
 taken for three to six states of each cell after a 100 us hold, once the stack nodes have settled, and the
 cell's leakage is their mean.

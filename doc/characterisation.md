@@ -147,15 +147,18 @@ uses its own decks and solver settings:
 
 | Figure | Check | Agreement on the typ Liberty |
 |---|---|---|
-| setup of B of gu_tgedcvsl_xor2 at PRE slew 0.5 ns, data 0.01 ns | data 15 ps earlier passes and 40 ps later fails, both codes | as required |
-| setup of A of gu_dcvsl_xor2 at PRE slew 0.01 ns, data 0.5 ns | data 15 ps earlier passes and 85 ps later fails, both codes | as required |
+| setup of B of gu_tgedcvsl_xor2 at PRE slew 0.5 ns, data 0.01 ns | data 15 ps earlier passes and 40 ps later fails, both codes, each after two previous tokens | as required |
+| setup of A of gu_tgedcvsl_xor2 at PRE and data slew 0.08 ns | the same | as required |
+| setup of A of gu_dcvsl_xor2 at PRE slew 0.01 ns, data 0.5 ns | the same, 89 ps later | as required |
+| start of a trial from its history's volts, A of gu_tgedcvsl_xor2 | the same previous token run inline | 0.6% delay with 2 ns of setup, 0.2% with 50 ps |
 | gu_cd2_x1 A to DONE rise, slew 0.5 ns, 60 fF | own `.meas` | 0.0% delay, 0.1% slew |
 | gu_c2_x1 B to Q rise energy, slew 0.03 ns, 30 fF | own `.meas integ` less C·V² | 1.0% |
 | gu_c2_x1 leakage with A low, B and Q high | `.op` with `.nodeset` | 0.0% |
 | OpenSTA between grid points, slew 0.14 ns, 20 fF | direct run | 1.1% delay, 0.4% slew |
 
 The agreement column comes from a run of the cross-check tests on an earlier Liberty of 2026-12-20, made
-with a 5 ps search step. The committed Liberty passes the same tests in `make test`, which print no figures. The unit tests (`tests/test_char_units.py`) hold the record checks, the constraint criterion just
+with a 5 ps search step, except for the setup rows, which `make test` ran on the Liberty of a1576c8, and the
+start row, read from one run of the test's two simulations on that commit. The committed Liberty passes the same tests in `make test`, which print no figures. The unit tests (`tests/test_char_units.py`) hold the record checks, the constraint criterion just
 past each limit, the search, and a fake ngspice that fails in each way listed above. `tests/test_char_make.py`
 runs `make lib` on gu_c2_x1 with its settling time cut to 0.27 of the usual, where exactly one point (the B fall
 at the fastest slew and lightest load at slow) has not settled, and the run must fail. At 0.28 it passes.
@@ -168,7 +171,11 @@ at the fastest slew and lightest load at slow) has not settled, and the run must
 - The cross-checks cover typ only.
 - A setup trial raises the data pin from spacer (both rails low), as the pipeline does. For gu_tgedcvsl_xor2
   that state lies outside the legal expression that `signoff` uses for logic, so `signoff` cannot re-simulate
-  these trials, and it re-simulates no setup or hold of either gate.
+  these trials, and it re-simulates no setup or hold of either gate. The spec rows `setup_history_pushout`
+  and `setup_history_glitch` re-simulate the setup of A and A_N of gu_tgedcvsl_xor2 at the centre of the
+  table, at typ and slow, after two previous tokens run inline.
+- The starts cover a previous token of two codes, two return orders and two gaps (2 ns and 100 us). Other
+  orders of the new code's arrival and other gaps are not simulated.
 - The hold of A and A_N of gu_tgedcvsl_xor2 is the search floor at most points, a bound and not a boundary.
 - ngspice is waited for without a time-out, by the rule that limits are counts. A hung ngspice would stall its
   group.

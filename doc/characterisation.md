@@ -116,25 +116,26 @@ limits a run. `make lib` prints its run count, wall time and the largest worker'
 
 ## Cost
 
-`taskset -c 0,1 make lib JOBS=2` in the working tree of this issue's last change to the characteriser
-printed `runs: 2821 in 94 groups on 2 workers, 353 s, largest worker 26 MB resident`, and the whole target,
-extraction included, took 5 min 57 s. Its Liberty equals, byte for byte, the one that six workers wrote.
-The job times of that run, read from the run folders to the second, add up to 705 s:
+`.ci/run` on a clean clone of 9ae3337, pinned to two cores, printed `runs: 8521 in 94 groups on 2 workers,
+906 s, largest worker 75 MB resident` in its lib step, which took 910 s. The job times of that run, read from
+the run folders to the second, add up to 1808 s:
 
 | Cell | Delay grid and pins (s) | Setup and hold (s) | Leakage (s) |
 |---|---|---|---|
-| gu_c2_x1 | 13 | | 0 |
+| gu_c2_x1 | 17 | | 1 |
 | gu_ac2p_x1 | 8 | | 1 |
-| gu_cd2_x1 | 60 | | 1 |
-| gu_dcvsl_xor2 | 111 | 133 | 2 |
-| gu_tgedcvsl_xor2 | 56 | 317 | 3 |
+| gu_cd2_x1 | 78 | | 2 |
+| gu_dcvsl_xor2 | 98 | 377 | 1 |
+| gu_tgedcvsl_xor2 | 53 | 1172 | 2 |
 
-The setup and hold searches take two thirds of the time. A trial simulates one instance per code and costs
-about 0.4 s for gu_tgedcvsl_xor2, and a grid point takes five to six trials once seeded. Three things made
-the run fit: a setup step waits 2 ns but no longer grows with the load, the grid and the trials run with
-trtol = 1, and the trials use the trapezoidal rule.
+The setup and hold searches take 86% of the time. A run simulates one start and costs about 0.2 s, and a
+grid point takes five to six runs on the binding start once seeded, plus one run of each other start at the
+value found, and each PRE slew a reference run of every start. Before the trials started after a previous
+token, with one instance per code and a DC start, the same step took 287 s (on 68ef530). A setup step waits
+2 ns but does not grow with the load, the grid and the trials run with trtol = 1, and the trials use the
+trapezoidal rule, all to keep the runs short.
 
-For ten cells at three corners we project about 38 min on two cores, against the 20 min that the
+For ten cells at three corners we project about 115 min on two cores, against the 20 min that the
 architecture's budget table sets. The estimate takes each further dynamic XOR2 or AND2 at the cost of
 gu_tgedcvsl_xor2, gu_tgedcvsl_xor3 at three times that (six data pins, four codes a pin), and the mutex
 at that of a C-element. The constraint searches must become cheaper before those cells are added.
